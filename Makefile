@@ -1,0 +1,34 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all netlists sim test pytest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@
+
+sim: netlists
+	signoff sim signoff/stepic.toml transfer --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run $$config; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build
