@@ -1,0 +1,54 @@
+* stepic integrator loop gain by Tian's method, broken at OUT, packet in phase 1
+.include spice/stepic_channel.spice
+.include benches/channel_pins.spice
+
+xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin clk_pin rst_pin
++ fire_en_pin fire_pin res_pin vdd_pin 0 vg outa out stepic_core
+
+vclk clk_src 0 0
+rclk clk_src clk_pin 50
+vrst rst_src 0 0
+rrst rst_src rst_pin 1k
+cdetector det_pin 0 200f
+
+* operating point only: 10 Gohm across Cfb with 25 pA drawn from VG puts OUT near 0.80 V
+rdc out vg 10g
+ioffset vg 0 25p
+
+* loop break
+vtian out outa dc 0 ac 0
+itian 0 outa dc 0 ac 0
+
+.control
+alter vtian acmag = 1
+ac dec 40 1k 10g
+alter vtian acmag = 0
+alter itian acmag = 1
+ac dec 40 1k 10g
+let i1 = -ac1.i(vtian)
+let vx1 = ac1.v(outa)
+let vy1 = ac1.v(out)
+let v2 = ac2.v(outa)
+let i2 = -ac2.i(vtian)
+let s = (i2 - 1) / v2
+let yd = (i1 - s * vy1) / (vy1 - vx1)
+let k = yd + s
+let yl = i1 / vy1
+let loop = -k / (yd + yl)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let offset = 360 * floor(loop_phase[0] / 360 + 0.5)
+meas ac ugf when loop_db = 0 fall = 1
+meas ac phase_at_ugf find loop_phase at = ugf
+let margin = 180 + phase_at_ugf - offset
+let ugf_mhz = ugf / 1e6
+let dc_db = loop_db[0]
+op
+let out_v = v(out)
+echo "phase_margin_deg = $&margin"
+echo "ugf_mhz = $&ugf_mhz"
+echo "loop_gain_db = $&dc_db"
+echo "out_op_v = $&out_v"
+.endc
+
+.end

@@ -1,0 +1,27 @@
+* stepic avalanche surge at 100 nA: input voltage, recovery and the surge charge counted
+.include spice/stepic_channel.spice
+.include benches/channel_pins.spice
+
+xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin clk_pin rst_pin
++ fire_en_pin fire_pin res_pin vdd_pin 0 stepic_channel
+
+vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
+rclk clk_src clk_pin 50
+vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+rrst rst_src rst_pin 1k
+
+* detector with a 100 uA, 100 ns surge whose source can't lift DET above vdet
+idetector 0 det_src 100n
+vsurge_gate surge_gate 0 pwl(0 0 5030n 0 5031n 1 5131n 1 5132n 0)
+bsurge 0 det_src i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) / 0.1))
+vdetector det_src det_pin 0
+cdetector det_pin 0 200f
+
+.control
+save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate)
+tran 1n 12.2u
+set filetype=binary
+write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate)
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* stepic transfer: one start-up, then one frame each at 10, 100, 500, 750 and 1000 nA
+.include spice/stepic_channel.spice
+.include benches/channel_pins.spice
+
+xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin clk_pin rst_pin
++ fire_en_pin fire_pin res_pin vdd_pin 0 stepic_channel
+
+* clock edges at 10.1 ns + k x 40 ns, frames start at edge 25 (1010.1 ns)
+vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
+rclk clk_src clk_pin 50
+vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+rrst rst_src rst_pin 1k
+
+* detector, stepping at the frame boundaries
+idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
++ 13010.0n 500n 13010.2n 750n 17010.0n 750n 17010.2n 1u)
+vdetector det_src det_pin 0
+cdetector det_pin 0 200f
+
+.control
+save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(vdd_src) i(vsupply) v(vclamp_src) i(vclamp)
++ v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
++ v(fire_en_src) i(vfire_en) v(clk_src) i(vclk) v(rst_src) i(vrst)
+tran 1n 21.02u
+let power = -v(vdd_src)*i(vsupply) - v(vclamp_src)*i(vclamp) - v(vcm_src)*i(vcm)
++ - v(vth_src)*i(vth) - v(vrefp_src)*i(vrefp) + 10u*v(ibias_pin) + 10u*v(ibuf_pin)
++ - v(fire_en_src)*i(vfire_en) - v(clk_src)*i(vclk) - v(rst_src)*i(vrst)
+set filetype=binary
+write transfer.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) power
+.endc
+
+.end

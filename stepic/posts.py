@@ -1,0 +1,215 @@
+"""Post-processing of the channel benches: python3 -m stepic.posts BENCH.
+
+Each post reads what its deck wrote into $SIGNOFF_DIR and prints 'name = value' lines.
+It exits non-zero, printing no figure, when its data can't be read."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import design, figures
+from .frames import Record, crossings
+from .rawfile import WaveformError, read, vector
+
+START_UP_CYCLES = 25
+TRANSFER_FRAMES = 5
+SETTLE_PACKETS = 10
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveformError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise WaveformError("SIGNOFF_VDD is not set") from None
+
+
+def temperature_kelvin():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise WaveformError("SIGNOFF_TEMP is not set") from None
+
+
+def charge_between(time, current, start, stop):
+    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
+    total = np.concatenate(([0.0], np.cumsum(steps)))
+    return float(np.interp(stop, time, total) - np.interp(start, time, total))
+
+
+def channel_record(waves, vdd):
+    return Record(vector(waves, "time"), vector(waves, "v(clk_pin)"),
+                  vector(waves, "v(fire_pin)"), vector(waves, "v(res_pin)"), vdd)
+
+
+def transfer(folder, vdd):
+    waves = read(folder / "transfer.raw")
+    time = vector(waves, "time")
+    current = vector(waves, "i(vdetector)")
+    power = vector(waves, "power")
+    record = channel_record(waves, vdd)
+
+    lines, charges, results, currents = [], [], [], []
+    for frame in range(TRANSFER_FRAMES):
+        first = START_UP_CYCLES + frame * design.FRAME_CYCLES
+        last = first + design.FRAME_CYCLES
+        if last >= len(record.rising):
+            raise WaveformError(f"frame {frame + 1} is not complete")
+        start, stop = record.rising[first], record.rising[last]
+        charge = charge_between(time, current, start, stop)
+        result, packets = record.result(first, last)
+        charges.append(charge)
+        results.append(result)
+        currents.append(charge / (stop - start))
+        lines.append((f"d_frame{frame + 1}", result))
+        lines.append((f"n_frame{frame + 1}", packets))
+        lines.append((f"current_frame{frame + 1}_na", 1e9 * charge / (stop - start)))
+
+    # power over the 500 nA frame
+    middle = int(np.argmin(np.abs(np.array(currents) - 500e-9)))
+    first = START_UP_CYCLES + middle * design.FRAME_CYCLES
+    start, stop = record.rising[first], record.rising[first + design.FRAME_CYCLES]
+    energy = charge_between(time, power, start, stop)
+
+    lines.append(("frame_error_pct", figures.frame_error_pct(charges, results)))
+    lines.append(("inl_pct", figures.inl_pct(currents, results)))
+    lines.append(("power_mw", 1e3 * energy / (stop - start)))
+    return lines
+
+
+def settle(folder, vdd):
+    waves = read(folder / "settle.raw")
+    time = vector(waves, "time")
+    vg = vector(waves, "v(xdut.vg)")
+    rising = crossings(time, vector(waves, "v(clk_pin)"), vdd / 2, rising=True)
+    starts = crossings(time, vector(waves, "v(xdut.xcore.xpacket.ph2)"), vdd / 2, rising=True)
+    starts = starts[starts > rising[START_UP_CYCLES // 2]]
+    times, unsettled = figures.settle_times(time, vg, rising, starts)
+    if len(times) < SETTLE_PACKETS:
+        raise WaveformError(f"only {len(times)} packets to judge, {SETTLE_PACKETS} needed")
+    return [("vg_settle_ns", 1e9 * times.max()), ("packets", len(times)),
+            ("unsettled_packets", unsettled)]
+
+
+def surge(folder, vdd):
+    waves = read(folder / "surge.raw")
+    time = vector(waves, "time")
+    current = vector(waves, "i(vdetector)")
+    vg = vector(waves, "v(xdut.vg)")
+    gate = crossings(time, vector(waves, "v(surge_gate)"), 0.5, rising=True)
+    gate_end = crossings(time, vector(waves, "v(surge_gate)"), 0.5, rising=False)
+    if len(gate) != 1 or len(gate_end) != 1:
+        raise WaveformError("the surge gate must rise and fall once")
+    surge_start, surge_end = gate[0], gate_end[0]
+    record = channel_record(waves, vdd)
+
+    span = (time >= surge_start) & (time <= surge_end + 2e-6)
+    if time[-1] < surge_end + 2e-6:
+        raise WaveformError("record ends before 2 us after the surge")
+    vin_max = float(vg[span].max())
+
+    # reference: the frame that ends at the last edge before the surge
+    reference_end = int(np.flatnonzero(record.rising < surge_start)[-1])
+    reference_start = reference_end - design.FRAME_CYCLES
+    if reference_start < START_UP_CYCLES:
+        raise WaveformError("no complete frame between start-up and the surge")
+    reference, _ = record.result(reference_start, reference_end)
+    reference_charge = charge_between(time, current, record.rising[reference_start],
+                                      record.rising[reference_end])
+
+    starts, results = [], []
+    for edge in np.flatnonzero(record.rising > surge_end):
+        if edge + design.FRAME_CYCLES >= len(record.rising):
+            break
+        result, _ = record.result(edge, edge + design.FRAME_CYCLES)
+        starts.append(record.rising[edge])
+        results.append(result)
+    if not starts:
+        raise WaveformError("no complete window after the surge")
+    recovery = figures.recovery_time(reference, starts, results, surge_end)
+
+    # every packet from before the surge to the end of the record against the charge
+    last = len(record.rising) - 1
+    counted, _ = record.result(reference_end, last)
+    delivered = charge_between(time, current, record.rising[reference_end], record.rising[last])
+    expected = delivered * reference / reference_charge
+    charge_error = figures.to_full_scale_pct(abs(counted - expected))
+
+    return [("vin_max_v", vin_max), ("recovery_us", 1e6 * recovery), ("d_reference", reference),
+            ("d_counted", counted), ("d_expected", expected), ("charge_error_pct", charge_error)]
+
+
+def noise(folder, vdd):
+    spectra = read(folder / "noise.raw")
+    response = read(folder / "clamp_ac.raw")
+    frequency = np.real(vector(spectra, "frequency"))
+    kelvin = temperature_kelvin()
+
+    names = [name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"]
+    devices = [name for name in names
+               if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
+    devices = [name for name in devices if "xdut." in name]
+    clamp = [name for name in devices if ".xclamp." in name]
+    if len(clamp) != 1:
+        raise WaveformError(f"expected one clamp noise term, found {len(clamp)}")
+    others = [name for name in devices if name not in clamp]
+    if not others:
+        raise WaveformError("no device noise terms in the channel")
+
+    circuit = sum(np.real(spectra[name]) ** 2 for name in others)
+    raw_clamp = np.real(spectra[clamp[0]]) ** 2
+
+    # 4kT/Ron across the clamp, through the measured clamp-to-RES transimpedance
+    ac_frequency = np.real(vector(response, "frequency"))
+    transimpedance = np.abs(vector(response, "v(res_pin)"))
+    resistance = float(np.real(vector(response, "v(det_pin)")[0] - vector(response, "v(vg)")[0]))
+    if not resistance > 0:
+        raise WaveformError("clamp resistance from the AC run is not positive")
+    gain = np.interp(frequency, ac_frequency, transimpedance)
+    clamp_density = 4 * design.BOLTZMANN * kelvin / resistance * gain ** 2
+
+    scale = (design.PACKET_CHARGE / design.ELECTRON_CHARGE / design.RESIDUE_STEP) ** 2
+    circuit_e = math.sqrt(figures.shaped_variance(frequency, circuit) * scale)
+    clamp_e = math.sqrt(figures.shaped_variance(frequency, clamp_density) * scale)
+    detector_current = 10e-9
+    packets = detector_current * design.FRAME / design.PACKET_CHARGE
+    packets_e = figures.packet_electrons(packets, kelvin)
+    total = math.sqrt(circuit_e ** 2 + clamp_e ** 2 + packets_e ** 2)
+
+    lines = [("noise_e", total), ("noise_circuit_e", circuit_e), ("noise_clamp_e", clamp_e),
+             ("noise_packets_e", packets_e), ("clamp_ron_ohm", resistance)]
+    if np.all(np.isfinite(raw_clamp)) and np.all(raw_clamp >= 0):
+        lines.append(("noise_clamp_raw_e", math.sqrt(figures.shaped_variance(frequency, raw_clamp) * scale)))
+    else:
+        print("note: the kit's clamp term is negative or not finite, so only 4kT/Ron is used")
+    return lines
+
+
+POSTS = {"transfer": transfer, "settle": settle, "surge": surge, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: python3 -m stepic.posts {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    try:
+        lines = POSTS[argv[1]](run_folder(), supply())
+    except (WaveformError, ValueError) as error:
+        print(f"{argv[1]} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,56 @@
+"""An ideal charge-balancing channel, sampled finely, for testing the posts."""
+
+import numpy as np
+
+from stepic import design
+
+VDD = 1.8
+FIRST_EDGE = 10.1e-9
+THRESHOLD = 0.80
+FOLLOWER_OFFSET = 0.25
+
+
+def square(time, first_edge, period, high, edge=0.2e-9):
+    phase = np.mod(time - first_edge + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (rising - falling)
+
+
+def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACKET_CHARGE,
+        follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9):
+    """Detector currents per frame; the first frame's current also runs during start-up."""
+    cycles = start_up_cycles + design.FRAME_CYCLES * len(currents)
+    stop = FIRST_EDGE + cycles * design.CLOCK_PERIOD + tail
+    time = np.arange(0.0, stop, step)
+    edges = FIRST_EDGE + design.CLOCK_PERIOD * np.arange(cycles + 1)
+
+    current = np.full_like(time, currents[0])
+    for frame, value in enumerate(currents):
+        start = edges[start_up_cycles + frame * design.FRAME_CYCLES]
+        current[time >= start] = value
+
+    # integrate cycle by cycle, with packets landing after each decision
+    output = np.empty_like(time)
+    fire = np.zeros_like(time)
+    level = 0.9
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * current[1:])))
+    packets_before = np.zeros_like(time)
+    count = 0
+    fired = []
+    for cycle in range(cycles + 1):
+        edge = edges[cycle]
+        integrated = np.interp(edge, time, charge)
+        out_at_edge = level - (integrated - count * packet) / design.FEEDBACK_CAPACITANCE
+        decision = out_at_edge < THRESHOLD
+        fired.append(decision)
+        window = (time >= edge + fire_delay) & (time < edge + fire_delay + design.CLOCK_PERIOD)
+        fire[window] = VDD if decision else 0.0
+        if decision:
+            count += 1
+            packets_before[time >= edge + transfer_delay] += 1
+    output = level - (charge - packets_before * packet) / design.FEEDBACK_CAPACITANCE
+    residue = follower_gain * output - FOLLOWER_OFFSET
+    clock = square(time, FIRST_EDGE, design.CLOCK_PERIOD, VDD)
+    return {"time": time, "v(clk_pin)": clock, "v(fire_pin)": fire, "v(res_pin)": residue,
+            "i(vdetector)": current}, edges
