@@ -43,11 +43,11 @@ meas ac phase_at_ugf find loop_phase at = ugf
 let margin = 180 + phase_at_ugf - offset
 let ugf_mhz = ugf / 1e6
 let dc_db = loop_db[0]
-op
-let out_v = v(out)
 echo "phase_margin_deg = $&margin"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_db"
+op
+let out_v = v(out)
 echo "out_op_v = $&out_v"
 .endc
 
