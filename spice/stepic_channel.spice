@@ -8,7 +8,7 @@ xclamp DET VG VCLAMP VSS stepic_clamp
 xota VG VCM OUTA IBIAS VDD VSS stepic_ota
 xfeedback VG OUT RST VSS stepic_feedback
 xcomparator OUT VTH CLK DEC VDD VSS stepic_comparator
-xpacket VG VCM VREFP VREFN CLK DEC FIRE_EN FIRE VDD VSS stepic_packet
+xpacket VG IBUF VREFP VREFN CLK DEC FIRE_EN FIRE VDD VSS stepic_packet
 xbuffer OUT RES IBUF VDD VSS stepic_buffer
 .ends stepic_core
 

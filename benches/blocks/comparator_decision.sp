@@ -1,0 +1,65 @@
+* stepic comparator: decision delay, DEC level and supply current
+
+.csparam vhalf={vdd/2}
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
+rclk clk_source clk 50
+vth vth_source 0 0.8
+rth vth_source vth 100
+
+* OUT moves 5 ns after a rising edge and has 35 ns (11 time constants) to settle
+vout out_source 0 pwl(0 0.801 185n 0.801 185.2n 0.799 305n 0.799 305.2n 0.801
++ 345n 0.801 345.2n 0.50 385n 0.50 385.2n 1.15)
+rout out_source out 10k
+cout out 0 320f
+
+xdut out vth clk dec vdd 0 stepic_comparator
+cdec dec 0 5f
+
+.tran 10p 440n
+.save v(dec) v(clk) i(vsupply)
+
+.control
+run
+
+* rising clk edges at 220, 340, 380 and 420 ns
+meas tran clk_set when v(clk)=vhalf rise=6
+meas tran clk_clear when v(clk)=vhalf rise=9
+meas tran clk_low when v(clk)=vhalf rise=10
+meas tran clk_high when v(clk)=vhalf rise=11
+meas tran dec_set when v(dec)=vhalf rise=1 from=218n to=240n
+meas tran dec_clear when v(dec)=vhalf fall=1 from=338n to=360n
+meas tran dec_low when v(dec)=vhalf rise=1 from=378n to=400n
+meas tran dec_high when v(dec)=vhalf fall=1 from=418n to=440n
+
+let delay_set = 1e9 * (dec_set - clk_set)
+let delay_clear = 1e9 * (dec_clear - clk_clear)
+let decision = max(delay_set, delay_clear)
+let decision_large = max(1e9 * (dec_low - clk_low), 1e9 * (dec_high - clk_high))
+echo "delay_set_ns = $&delay_set"
+echo "delay_clear_ns = $&delay_clear"
+echo "decision_ns = $&decision"
+echo "decision_large_ns = $&decision_large"
+
+* DEC checked 3 ns after each edge and again just before the next one
+meas tran dec_a find v(dec) at=180n
+meas tran dec_b find v(dec) at=223n
+meas tran dec_c find v(dec) at=339n
+meas tran dec_d find v(dec) at=343n
+meas tran dec_e find v(dec) at=379n
+meas tran dec_f find v(dec) at=383n
+meas tran dec_g find v(dec) at=419n
+meas tran dec_h find v(dec) at=423n
+let high = vhalf
+let errors = (dec_a gt high) + (dec_b lt high) + (dec_c lt high) + (dec_d gt high)
+let errors = errors + (dec_e gt high) + (dec_f lt high) + (dec_g lt high) + (dec_h gt high)
+echo "dec_errors = $&errors"
+
+* eight whole cycles, all with a decision
+meas tran supply avg i(vsupply) from=100n to=420n
+let supply_ua = -1e6 * supply
+echo "supply_ua = $&supply_ua"
+.endc
+.end
