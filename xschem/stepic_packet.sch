@@ -656,31 +656,31 @@ C {devices/lab_pin.sym} 5420 180 0 1 {name=lc8b lab=PBIAS}
 C {devices/lab_pin.sym} 5380 150 0 0 {name=lc8c lab=PBIAS}
 C {devices/lab_pin.sym} 5420 150 0 1 {name=lc8d lab=VDD}
 T {tail bias diode} 5520 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 310 0 0 {name=M103 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 310 0 0 {name=M103 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 280 0 1 {name=lc14a lab=VDD}
 C {devices/lab_pin.sym} 5420 340 0 1 {name=lc14b lab=CTAIL}
 C {devices/lab_pin.sym} 5380 310 0 0 {name=lc14c lab=PBIAS}
 C {devices/lab_pin.sym} 5420 310 0 1 {name=lc14d lab=VDD}
-T {20 uA tail, four times m102, settles the recharge kick in phase 1} 5520 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 470 0 0 {name=M104 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {40 uA tail, eight times m102, settles the recharge kick within phase 1 at ss_cold} 5520 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 470 0 0 {name=M104 L=0.5 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5420 440 0 1 {name=lc20a lab=CTAIL}
 C {devices/lab_pin.sym} 5420 500 0 1 {name=lc20b lab=MIRA}
 C {devices/lab_pin.sym} 5380 470 0 0 {name=lc20c lab=VG}
 C {devices/lab_pin.sym} 5420 470 0 1 {name=lc20d lab=CTAIL}
 T {lvt with its well on the tail, follows vg up to 1.2 v, weak inversion for gm} 5520 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 630 0 0 {name=M105 L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 630 0 0 {name=M105 L=0.5 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5420 600 0 1 {name=lc26a lab=CTAIL}
 C {devices/lab_pin.sym} 5420 660 0 1 {name=lc26b lab=VCOPY}
 C {devices/lab_pin.sym} 5380 630 0 0 {name=lc26c lab=VCOPY}
 C {devices/lab_pin.sym} 5420 630 0 1 {name=lc26d lab=CTAIL}
 T {matches m104, output tied back for unity gain} 5520 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 790 0 0 {name=M106 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 790 0 0 {name=M106 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 760 0 1 {name=lc32a lab=MIRA}
 C {devices/lab_pin.sym} 5420 820 0 1 {name=lc32b lab=VSS}
 C {devices/lab_pin.sym} 5380 790 0 0 {name=lc32c lab=MIRA}
 C {devices/lab_pin.sym} 5420 790 0 1 {name=lc32d lab=VSS}
-T {mirror diode near 0.55 v, so both sides match at rest} 5520 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 950 0 0 {name=M107 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror diode near 0.55 v, so both sides match at rest, l 2 keeps the copy within 15 mV at vg 1.0 v} 5520 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 950 0 0 {name=M107 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 920 0 1 {name=lc38a lab=VCOPY}
 C {devices/lab_pin.sym} 5420 980 0 1 {name=lc38b lab=VSS}
 C {devices/lab_pin.sym} 5380 950 0 0 {name=lc38c lab=MIRA}

@@ -1,5 +1,5 @@
 * stepic packet subtractor: charge per cycle, fire flag and fire enable
-.param refp=1.0
+.param refp=1.009
 
 xdut vg ibuf vrefp vrefn clk dec fire_en fire vdd 0 stepic_packet
 

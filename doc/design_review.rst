@@ -1,0 +1,99 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit existed, and again later by reading the plan
+against the requirements. Each finding below is a failing case that was shown, by hand
+arithmetic or by simulation, together with its fix and the test or run that covers it. Figures
+come from the schematic unless stated otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phase 2 keyed to CLK while FIRE was latched 2.5 ns later, so a no-fire cycle after a
+       fire moved about 45 fC that was never counted (13 % FS endpoint INL by cycle count).
+     - breaks inl and count
+     - Both phases are timed from CLKD. Phase 2 is CLKD high and FIRE, opened after FIRE
+       settles. Phase 1 is CLKD low.
+     - packet_charge bench (fire, no-fire pattern, every cycle's charge checked, no
+       mismatch between FIRE and charge at three corners); transfer bench (count, inl)
+   * - R2
+     - FIRE_EN gated only phase 2, so during the reset cycles FIRE counted packets that moved
+       no charge (10 % FS in the first frame).
+     - breaks the function
+     - The FIRE latch takes DEC and FIRE_EN together.
+     - packet_charge bench with FIRE_EN low (no FIRE, no charge). The whole-channel run with
+       the frame controller waits for the controller.
+   * - R3
+     - Controller outputs reached RST and FIRE_EN through single inverters, so RST stayed
+       high, FIRE_EN low, and every frame read 100.
+     - breaks the function
+     - Non-inverting kit buffers between the controller and the analog pins.
+     - Not covered yet. The whole-channel run with the controller co-simulated comes with the
+       frame controller.
+   * - R4
+     - An nfet_01v8_lvt follower puts RES below ground at OUT = 0.50 V at ss_cold, and its
+       sink leaves saturation below OUT = 0.75 V.
+     - breaks inl at ss_cold
+     - Native nfet_03v3_nvt follower. The PDK bins it only for L of 0.5 to 0.908 um, so
+       L = 0.8 um.
+     - buffer bench (OUT swept 0.50 to 1.15 V, gain 0.83 to 0.84, sink within 2.5 % at
+       every corner); transfer bench at ss_cold
+   * - R5
+     - The settle rest level sat inside the comparator's kickback, so VG settled 5 to 6.5 mV
+       away from its own reference.
+     - breaks vg_settle
+     - Rest level is VG 0.5 ns before the CLK edge of the packet's cycle, held until 0.5 ns
+       before the next edge. Kickback budget of 7 mV at OUT on both edges.
+     - settle bench at every corner and temperature; comparator_kickback bench (3.1 mV worst)
+   * - R6
+     - The leakage budget of 2 pA was computed wrongly and forced a thick-oxide reset switch.
+     - degrades margin
+     - 0.2 nA at VG, 0.1 nA for a thin-oxide reset switch with its gate at VSS.
+     - feedback bench (leakage under 1 pA at ff_hot); transfer frame error at 10 nA
+   * - R7
+     - At cap low one 50 fF plate falls to 42.8 fF, so 1 uA needs 94 of 100 cycles.
+     - degrades margin
+     - One plate, at least 42 fC at ff_hot, the channel converts up to about 1.07 uA there.
+     - packet_charge bench at ff_hot (42.6 fC); transfer at 1 uA at ff_hot
+   * - R8
+     - A whole channel with a 20 ps step cap everywhere took about 200 s per 5 us, and CI
+       overran its 30 minutes.
+     - misses the CI aim
+     - One transient per bench after one start-up, the step cap only in the settle bench,
+       faults aimed at short benches.
+     - CPU times stated in the README (transfer, 21 us, about 1.5 minutes a run)
+   * - R9
+     - The sampled noise was about 600 electrons a frame with 60 fF at OUT, and .noise reads
+       low or nan with a fully-on nfet_g5v0d10v5.
+     - stretch row missed and misread
+     - About 200 fF at OUT. The noise bench replaces the clamp's term with 4kT/Ron from its
+       operating point and prints both terms.
+     - noise bench (noise_clamp_raw_e and noise_clamp_e)
+   * - C1
+     - Packets fired during surge recovery, with VG near 0.9 V and the top plate recharged to
+       VCM, each removed about 65 fC but counted 50. The surge bench at tt counted 35.7
+       packets for 41.5 delivered, 7.3 % FS lost, while both surge rows passed.
+     - breaks counting after a surge
+     - The top plate is recharged to VCOPY, a copy of VG from a PMOS-input follower inside
+       the packet subtractor, through a transmission gate that conducts at VG up to 1.2 V.
+     - surge bench figure charge_error_pct, held to 1 % FS by the row surge_charge (0.35 %
+       at tt); packet_charge bench q_fire_vg1_fc (51.2 fC at VG = 1.0 V, was 74 fC)
+   * - C2
+     - A residue strobe that starts at the frame boundary and tracks for a cycle holds RES
+       40 ns late, so a packet fired in the first cycle of the new frame lands in the old
+       frame's residue (1.25 % FS).
+     - breaks count with the controller
+     - residue_sample is high in the frame's last cycle and falls at the boundary. The sampler
+       holds on its fall, which must precede phase 2 at every corner.
+     - Rule written into the frame controller description. Not covered yet: it waits for the
+       controller and its bench.
