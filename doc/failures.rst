@@ -26,3 +26,47 @@ Reset settling close to its budget
 With a 0.42/0.5 um reset switch, OUT took 77 ns to settle onto VG at ss_cold (feedback bench),
 close to the 100 ns budget. The switch length was cut to 0.3 um, which gives 51 ns. Leakage is
 unaffected because the open switch sees its gate 0.55 V below its source.
+
+Surge charge undercounted
+-------------------------
+
+After a surge, VG sits near 0.9 V while packets fire every cycle. With the top plate
+recharged to VCM, each packet removed 50 fF x (VG - VCM) more than the 50 fC it counts, and
+the surge bench at tt counted 35.7 packets against 41.5 delivered (7.3 % FS). The surge rows
+passed, because they look only at VG and at windows that start after recovery. The top plate
+is now recharged to VCOPY, a copy of VG. The surge bench prints the counting error, and the
+row surge_charge holds it to 1 % FS.
+
+Native follower for the VG copy
+-------------------------------
+
+The first VG copy was a native nfet_03v3_nvt pair with a PMOS mirror. Its output device ran
+with Vds equal to its own Vgs, about 0.1 V, and the copy sat 46 mV above VG (packet_charge,
+tt). It was replaced by a pfet_01v8_lvt pair with an NMOS mirror whose diode sits near VG at
+rest, so both sides of the mirror see the same drain voltage.
+
+Recharge switch off at VG = 1.0 V
+---------------------------------
+
+With VG at 1.0 V the packet was still 43 fC where 50 was meant (packet_charge, tt). The NMOS
+recharge switch, with its source near 1 V and body effect, stopped conducting once the bottom
+plate lifted TOP, and TOP ended phase 1 at 1.43 V. A pfet_01v8_lvt on PH1B was added in
+parallel, as on the VG switch.
+
+VG copy too slow for the recharge kick
+--------------------------------------
+
+The bottom plate's return to VREFP kicks VCOPY by about 0.15 V. With a 10 uA tail the copy
+recovered with a 5.3 ns time constant and was still 23 mV high when phase 1 ended, so a packet
+after a fired cycle was 0.55 fC smaller than one after a quiet cycle. At ss_cold, where the
+bottom plate ramps over 9 ns, this put the surge counting error at 0.999 % FS. The pair was
+widened to 32/0.5 um and the tail raised to 40 uA. The spread is now 0.02 to 0.05 fC and the
+surge error 0.57 % FS at ss_cold.
+
+Noise above the stretch limit
+-----------------------------
+
+The noise bench gives 757 to 1184 electrons per frame against 500. About 60 % comes from the
+OTA's NMOS fold sinks (M3, M4), whose transconductance at 48 uA exceeds that of the input
+pair. This is not fixed yet. Less sink transconductance (longer devices or degeneration) must
+fit the 0.23 V fold headroom at ss_cold.

@@ -22,9 +22,6 @@ let sink_ratio = sink_low / sink_mid
 let sink = -1e6 * sink_mid
 echo "res_low_v = $&res_low"
 echo "res_high_v = $&res_high"
-echo "gain_min = $&gain_min"
-echo "gain_max = $&gain_max"
-echo "gain_mid = $&gain_mid"
 echo "sink_ratio = $&sink_ratio"
 echo "sink_ua = $&sink"
 

@@ -101,7 +101,6 @@ let ugf_mhz = ugf/1e6
 let phase_margin_deg = 180 + phase_at_ugf
 let ugf_light_mhz = ugf_light/1e6
 let phase_margin_light_deg = 180 + phase_at_ugf_light
-echo "dc_gain_db = $&ac1.dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_light_mhz = $&ugf_light_mhz"

@@ -1,0 +1,149 @@
+Channel blocks
+==============
+
+The channel contains six analog leaf cells, drawn as xschem schematics under xschem/ and
+connected by the hand-written subcircuit in spice/stepic_channel.spice. Bias currents and
+references come from the channel pins, so no block is self-biased. Every figure below comes
+from the schematic, with estimated wire loads, in the block bench named, run by
+``signoff sim signoff/stepic.toml BENCH --corner CORNER --samples 0``.
+
+Clamp (stepic_clamp)
+--------------------
+
+A single nfet_g5v0d10v5 of W/L = 20/1 um (four fingers) sits between DET and VG with its
+gate on VCLAMP. In normal operation it is a triode resistance. During a surge the integrator
+saturates, VG rises until the clamp runs out of gate overdrive, and the clamp holds VG near
+VCLAMP less a threshold while the surge charge is stored on the detector capacitance.
+
+=============================== ======== ======== ======== ===============
+Figure (clamp bench)            tt       ss_cold  ff_hot   Budget
+=============================== ======== ======== ======== ===============
+triode resistance (ohm)         1327     1472     1285     2000 at ss_cold
+VG with DET at 5 V, 1 uA (V)    0.852    0.748    0.946
+VG with DET at 5 V, 10 nA (V)   1.037    0.893    1.166    1.2 at ff_hot
+=============================== ======== ======== ======== ===============
+
+Integrator amplifier (stepic_ota)
+---------------------------------
+
+A single-ended folded cascode with a pfet_01v8_lvt input pair (72/0.75 um, wells on the tail)
+and a 57 uA tail. The differential-to-single-ended mirror is on the NMOS side, because a
+low-threshold PMOS mirror at the top left its cascode in triode at ff_hot. Every bias comes
+from IBIAS through chains without a loop. The loop figures below use the integrator
+configuration with the detector, a clamp and the packet in phase 1.
+
+================================= ======== ======== ======== ===========
+Figure (bench)                    tt       ss_cold  ff_hot   Budget
+================================= ======== ======== ======== ===========
+DC gain (ota_loop, dB)            68.7     69.5     67.8     60
+lowest gain, OUT 0.50 to 1.15 V   63.8     66.4     60.5     60
+(ota_swing, dB)
+loop unity gain, full load (MHz)  53.5     63.5     47.5     40
+phase margin, full load (deg)     77.3     77.2     77.3     65
+loop unity gain, 40 fF at OUT     94.8     116.9    81.8     70
+(MHz)
+phase margin, 40 fF at OUT (deg)  68.0     67.2     68.5     65
+VG settle after 50 fC (ota_step,  6.1      10.6     7.3      25
+ns)
+supply current (uA)               105.9    102.0    108.5    120
+================================= ======== ======== ======== ===========
+
+Feedback capacitor (stepic_feedback)
+------------------------------------
+
+Cfb is a 200 fF cap_mim_m3_1 with its top plate on VG. The power-up reset switch is a
+0.42/0.3 um nfet_01v8 across Cfb. With RST low its gate sits 0.55 V below its source, so
+its leakage is negligible. A 133 fF MIM load brings OUT to about 200 fF with the follower
+and comparator inputs.
+
+=============================== ======== ======== ======== ===========
+Figure (feedback bench)         tt       ss_cold  ff_hot   Budget
+=============================== ======== ======== ======== ===========
+leakage at VG (nA)              0.0006   0.0006   0.0008   0.1
+reset settling of OUT (ns)      21.2     50.8     13.5     100
+=============================== ======== ======== ======== ===========
+
+Comparator (stepic_comparator)
+------------------------------
+
+A StrongARM latch with an nfet_01v8 input pair (6/0.35 um) evaluates on the rising edge of
+CLK. Identical inverters and a NOR SR latch hold DEC for the cycle. Each input reaches its
+gate through 20 kohm of res_high_po with 50 fF of MIM to VSS, and dummy devices on CLK hand
+back the input pair's channel charge, so the kick at OUT stays small on both edges.
+
+=============================== ======== ======== ======== ===========
+Figure (bench)                  tt       ss_cold  ff_hot   Budget
+=============================== ======== ======== ======== ===========
+decision at 1 mV (ns)           0.56     0.87     0.44     1.5
+kickback at OUT (mV)            3.1      3.1      3.0      7
+offset, nominal (mV)            -0.11    -0.13    -0.10
+supply current (uA)             1.7      1.4      2.6
+=============================== ======== ======== ======== ===========
+
+Five fixed-seed mismatch samples of comparator_offset at tt gave offsets from -3.9 to +4.6 mV
+(sigma 3.4 mV, against a 3 sigma budget of 30 mV).
+
+Packet subtractor (stepic_packet)
+---------------------------------
+
+The packet is one 50 fF cap_mim_m3_1 (4.85 x 4.85 um) with its top plate (TOP) on the VG
+side. A two-inverter delay line makes CLKD from CLK. The FIRE flop takes DEC and FIRE_EN
+together on the rising edge of CLKD, and both phases are timed from CLKD.
+
+============ ============================= =================================================
+Phase        When                          Switches
+============ ============================= =================================================
+phase 2      CLKD high and FIRE            TOP on VG, BOT from VREFP to VREFN
+phase 1      CLKD low                      TOP on VCOPY, BOT on VREFP
+============ ============================= =================================================
+
+Each plate has its own non-overlapping pair, and the bottom pair follows the top pair, so no
+plate floats while the other swings. The VG switch opens while BOT is still on VREFN.
+
+TOP is recharged to VCOPY, a copy of VG made by a PMOS-input follower (pfet_01v8_lvt pair,
+40 uA tail biased from the IBUF line) with 146 fF of MIM at its output. In normal operation
+VG equals VCM, but after a surge VG sits near 0.9 V while packets fire, and a top plate
+recharged to VCM would remove 50 fF x (VG - VCM) more than it counts. The recharge switch is a
+transmission gate, so it conducts with VCOPY up to 1.2 V.
+
+=================================== ======== ======== ======== ==========================
+Figure (bench)                      tt       ss_cold  ff_hot   Budget
+=================================== ======== ======== ======== ==========================
+packet charge (packet_charge, fC)   50.09    57.95    42.82    50 within 2 % at tt,
+                                                               42 at ff_hot
+spread of fired packets (fC)        0.023    0.046    0.022    same every packet
+largest no-fire charge (fC)         0.005    0.002    0.007
+FIRE against charge moved, errors   0        0        0        0
+FIRE with FIRE_EN low               0        0        0        0
+packet at VG = 1.0 V (fC)           51.25    58.35    44.06    counted charge after surge
+VCOPY offset (mV)                   7.0      8.0      8.4
+CLKD after CLK (packet_timing, ns)  2.51     3.67     1.91     0.5 after the decision
+non-overlap, 1 to 2 (ns)            0.79     1.18     0.60     0.5 at ff_hot
+non-overlap, 2 to 1 (ns)            0.79     1.18     0.61     0.5 at ff_hot
+supply current (uA)                 64       61       67
+=================================== ======== ======== ======== ==========================
+
+VREFP is set once to 1.009 V so that the packet is 50 fC at tt. CLKD follows the comparator's
+decision by 1.95 ns at tt, 2.80 ns at ss_cold and 1.47 ns at ff_hot.
+
+Residue follower (stepic_buffer)
+--------------------------------
+
+A native nfet_03v3_nvt follower (20/0.8 um) drives RES into 1 pF, with a 30 uA sink mirrored
+three times from the IBUF diode. The native device keeps RES above ground at OUT = 0.50 V at
+ss_cold. Its length stays inside the PDK's bins (0.5 to 0.908 um) and clear of the 0.5 um
+bin's high threshold.
+
+=============================== ======== ======== ======== =============
+Figure (buffer bench)           tt       ss_cold  ff_hot   Budget
+=============================== ======== ======== ======== =============
+small-signal gain at 0.80 V     0.838    0.839    0.837
+RES at OUT = 0.50 V (V)         0.412    0.334    0.483
+sink current at 0.50 V over     0.980    0.976    0.983    saturated
+0.80 V
+settling to 1 mV after 0.25 V   8.6      7.3      9.5      10
+(ns)
+=============================== ======== ======== ======== =============
+
+The follower gain sets RESIDUE_STEP (0.838 x 50 fC / 200 fF, 0.2095 V), a design constant in
+stepic/design.py that no figure trims.
