@@ -18,8 +18,10 @@ def square(time, first_edge, period, high, edge=0.2e-9):
 
 
 def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACKET_CHARGE,
-        follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9):
-    """Detector currents per frame; the first frame's current also runs during start-up."""
+        follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9, surge=None):
+    """Detector currents per frame; the first frame's current also runs during start-up.
+
+    surge is (start, length, current), added on top of the frame current."""
     cycles = start_up_cycles + design.FRAME_CYCLES * len(currents)
     stop = FIRST_EDGE + cycles * design.CLOCK_PERIOD + tail
     time = np.arange(0.0, stop, step)
@@ -29,6 +31,9 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
     for frame, value in enumerate(currents):
         start = edges[start_up_cycles + frame * design.FRAME_CYCLES]
         current[time >= start] = value
+    if surge is not None:
+        begin, length, amplitude = surge
+        current[(time >= begin) & (time < begin + length)] += amplitude
 
     # integrate cycle by cycle, with packets landing after each decision
     output = np.empty_like(time)

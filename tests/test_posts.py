@@ -123,3 +123,41 @@ def test_noise_with_a_missing_response_fails(environment):
     (environment / "clamp_ac.raw").unlink()
     with pytest.raises(WaveformError):
         posts.noise(environment, 1.8)
+
+
+def surge_raw(folder, hide_surge=False):
+    begin, length = 5030e-9, 10e-9
+    waves, _ = channel_model.run([100e-9, 100e-9, 100e-9], surge=(begin, length, 100e-6))
+    time = waves["time"]
+    waves["v(surge_gate)"] = ((time >= begin) & (time < begin + length)).astype(float)
+    waves["v(xdut.vg)"] = 0.55 + 0.35 * waves["v(surge_gate)"]
+    if hide_surge:
+        waves["i(vdetector)"] = np.where(waves["v(surge_gate)"] > 0, 100e-9, waves["i(vdetector)"])
+    write_raw(folder / "surge.raw", waves)
+    return begin + length
+
+
+def test_surge_on_an_ideal_channel(environment):
+    surge_raw(environment)
+    result = figures_of(posts.surge(environment, 1.8))
+    assert result["vin_max_v"] == pytest.approx(0.90)
+    assert result["d_reference"] == pytest.approx(8.0, abs=0.01)
+    # an ideal integrator never saturates, so the first window after the surge is already right
+    assert 0 <= result["recovery_us"] < 0.04
+    assert result["charge_error_pct"] < 0.02
+
+
+def test_surge_charge_that_is_not_delivered_shows(environment):
+    # 1 pC counted that the detector record does not hold: 20 packets, 25 % FS
+    surge_raw(environment, hide_surge=True)
+    result = figures_of(posts.surge(environment, 1.8))
+    assert result["charge_error_pct"] == pytest.approx(25.0, rel=0.02)
+
+
+def test_surge_without_a_gate_fails(environment):
+    waves, _ = channel_model.run([100e-9, 100e-9])
+    waves["v(surge_gate)"] = np.zeros_like(waves["time"])
+    waves["v(xdut.vg)"] = np.full_like(waves["time"], 0.55)
+    write_raw(environment / "surge.raw", waves)
+    with pytest.raises(WaveformError, match="gate"):
+        posts.surge(environment, 1.8)
