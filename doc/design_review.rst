@@ -24,15 +24,15 @@ Findings
      - breaks inl and count
      - Both phases are timed from CLKD. Phase 2 is CLKD high and FIRE, opened after FIRE
        settles. Phase 1 is CLKD low.
-     - packet_charge bench (fire, no-fire pattern, every cycle's charge checked, no
-       mismatch between FIRE and charge at three corners); transfer bench (count, inl)
+     - row packet_fire_match (packet_charge bench: fire and no-fire pattern, every cycle's
+       charge checked against FIRE, three corners); transfer bench (count, inl)
    * - R2
      - FIRE_EN gated only phase 2, so during the reset cycles FIRE counted packets that moved
        no charge (10 % FS in the first frame).
      - breaks the function
      - The FIRE latch takes DEC and FIRE_EN together.
-     - packet_charge bench with FIRE_EN low (no FIRE, no charge). The whole-channel run with
-       the frame controller waits for the controller.
+     - row packet_fire_enable (packet_charge bench with FIRE_EN low). The whole-channel run
+       with the frame controller waits for the controller.
    * - R3
      - Controller outputs reached RST and FIRE_EN through single inverters, so RST stayed
        high, FIRE_EN low, and every frame read 100.
@@ -46,25 +46,25 @@ Findings
      - breaks inl at ss_cold
      - Native nfet_03v3_nvt follower. The PDK bins it only for L of 0.5 to 0.908 um, so
        L = 0.8 um.
-     - buffer bench (OUT swept 0.50 to 1.15 V, gain 0.83 to 0.84, sink within 2.5 % at
-       every corner); transfer bench at ss_cold
+     - row follower_sink (buffer bench, OUT swept 0.50 to 1.15 V, sink within 2.5 % at every
+       corner); transfer bench at ss_cold
    * - R5
      - The settle rest level sat inside the comparator's kickback, so VG settled 5 to 6.5 mV
        away from its own reference.
      - breaks vg_settle
      - Rest level is VG 0.5 ns before the CLK edge of the packet's cycle, held until 0.5 ns
        before the next edge. Kickback budget of 7 mV at OUT on both edges.
-     - settle bench at every corner and temperature; comparator_kickback bench (3.1 mV worst)
+     - row vg_settle at every corner and temperature; row comparator_kick (3.1 mV worst)
    * - R6
      - The leakage budget of 2 pA was computed wrongly and forced a thick-oxide reset switch.
      - degrades margin
      - 0.2 nA at VG, 0.1 nA for a thin-oxide reset switch with its gate at VSS.
-     - feedback bench (leakage under 1 pA at ff_hot); transfer frame error at 10 nA
+     - row reset_leakage (under 1 pA at ff_hot); transfer frame error at 10 nA
    * - R7
      - At cap low one 50 fF plate falls to 42.8 fF, so 1 uA needs 94 of 100 cycles.
      - degrades margin
      - One plate, at least 42 fC at ff_hot, the channel converts up to about 1.07 uA there.
-     - packet_charge bench at ff_hot (42.6 fC); transfer at 1 uA at ff_hot
+     - row packet_least (42.8 fC at ff_hot); transfer at 1 uA at ff_hot
    * - R8
      - A whole channel with a 20 ps step cap everywhere took about 200 s per 5 us, and CI
        overran its 30 minutes.

@@ -56,9 +56,13 @@ the record, against the charge delivered into DET. The noise figure is an estima
 the frame. The bench replaces the clamp's term with 4kT/Ron from its operating point,
 because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully on.
 
+The project's own configuration adds rows for the block budgets that the design review relies
+on: FIRE against the charge moved, FIRE with FIRE_EN low, the packet at tt and at cap low, the
+non-overlap, the comparator's decision and kickback, the reset switch leakage and the follower's
+sink. All are met at the three corners, with figures in [doc/blocks.rst](doc/blocks.rst).
+
 Figures not yet met, rows without a bench and parts not built are listed in
-[signoff/pending](signoff/pending), which CI prints. Block figures are in
-[doc/blocks.rst](doc/blocks.rst).
+[signoff/pending](signoff/pending), which CI prints.
 
 ## Running it
 
