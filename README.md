@@ -78,8 +78,10 @@ test` runs the measurement tests and then `signoff run` on every configuration i
 CI runs `.ci/run`, which installs what is missing, calls `make test` and prints
 signoff/pending.
 
-On one core, the transfer bench (one 21 us transient) took 91 s at tt and the surge bench
-(12.2 us) took 51 s, so a 5 us channel transient takes about 21 s.
+On one core, the transfer bench (one 21 us transient) took 91 s at tt, run by
+`signoff sim signoff/stepic.toml transfer --corner tt --samples 0`, and the surge bench
+(12.2 us) took 51 s, run by `signoff sim signoff/stepic.toml surge --corner tt`. A 5 us channel
+transient therefore takes about 21 s.
 
 ## Layout of the repository
 
