@@ -42,13 +42,6 @@ class Record:
             raise WaveformError("clock period is not 40 ns throughout")
         self.fire_at_falling = sample(time, fire, self.falling) > vdd / 2
 
-    def edge_index(self, at):
-        """Index of the rising edge nearest to a time, which must be within a quarter period."""
-        index = int(np.argmin(np.abs(self.rising - at)))
-        if abs(self.rising[index] - at) > design.CLOCK_PERIOD / 4:
-            raise WaveformError(f"no clock edge near {at * 1e6:.4f} us")
-        return index
-
     def count(self, first, last):
         """FIRE samples on the falling edges between two rising edges (by index)."""
         start, stop = self.rising[first], self.rising[last]
