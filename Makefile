@@ -3,12 +3,14 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists sim test pytest signoff clean
+.PHONY: all netlists layout sim test pytest signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,13 +20,21 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@
 
+layout: $(LAYOUTS)
+
+# each script draws one cell in the current folder and saves CELL.mag and CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ && test -s $(basename $@).mag
+
 sim: netlists
 	signoff sim signoff/stepic.toml transfer --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 

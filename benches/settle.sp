@@ -15,10 +15,10 @@ vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
 .control
-save v(clk_pin) v(xdut.vg) v(xdut.xcore.xpacket.ph2)
+save v(clk_pin) v(xdut.vg) v(xdut.xcore.ph2)
 tran 20p 1.2u
 set filetype=binary
-write settle.raw v(clk_pin) v(xdut.vg) v(xdut.xcore.xpacket.ph2)
+write settle.raw v(clk_pin) v(xdut.vg) v(xdut.xcore.ph2)
 .endc
 
 .end

@@ -8,7 +8,9 @@ xclamp DET VG VCLAMP VSS stepic_clamp
 xota VG VCM OUTA IBIAS VDD VSS stepic_ota
 xfeedback VG OUT RST VSS stepic_feedback
 xcomparator OUT VTH CLK DEC VDD VSS stepic_comparator
-xpacket VG IBUF VREFP VREFN CLK DEC FIRE_EN FIRE VDD VSS stepic_packet
+xphases CLK DEC FIRE_EN FIRE PH1 PH1B PH2 PH2B PH1L PH1LB PH2L VDD VSS stepic_phases
+xvgcopy VG VCOPY IBUF VDD VSS stepic_vgcopy
+xpacket VG VCOPY VREFP VREFN PH1 PH1B PH2 PH2B PH1L PH1LB PH2L VDD VSS stepic_packet
 xbuffer OUT RES IBUF VDD VSS stepic_buffer
 .ends stepic_core
 

@@ -3,7 +3,6 @@
 Each post reads what its deck wrote into $SIGNOFF_DIR and prints 'name = value' lines.
 It exits non-zero, printing no figure, when its data can't be read."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design, figures
+from .noise import noise
 from .frames import Record, crossings
 from .rawfile import WaveformError, read, vector
 
@@ -31,13 +31,6 @@ def supply():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise WaveformError("SIGNOFF_VDD is not set") from None
-
-
-def temperature_kelvin():
-    try:
-        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    except (KeyError, ValueError):
-        raise WaveformError("SIGNOFF_TEMP is not set") from None
 
 
 def charge_between(time, current, start, stop):
@@ -91,7 +84,7 @@ def settle(folder, vdd):
     time = vector(waves, "time")
     vg = vector(waves, "v(xdut.vg)")
     rising = crossings(time, vector(waves, "v(clk_pin)"), vdd / 2, rising=True)
-    starts = crossings(time, vector(waves, "v(xdut.xcore.xpacket.ph2)"), vdd / 2, rising=True)
+    starts = crossings(time, vector(waves, "v(xdut.xcore.ph2)"), vdd / 2, rising=True)
     starts = starts[starts > rising[START_UP_CYCLES // 2]]
     times, unsettled = figures.settle_times(time, vg, rising, starts)
     if len(times) < SETTLE_PACKETS:
@@ -146,52 +139,6 @@ def surge(folder, vdd):
 
     return [("vin_max_v", vin_max), ("recovery_us", 1e6 * recovery), ("d_reference", reference),
             ("d_counted", counted), ("d_expected", expected), ("charge_error_pct", charge_error)]
-
-
-def noise(folder, vdd):
-    spectra = read(folder / "noise.raw")
-    response = read(folder / "clamp_ac.raw")
-    frequency = np.real(vector(spectra, "frequency"))
-    kelvin = temperature_kelvin()
-
-    names = [name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"]
-    devices = [name for name in names
-               if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]
-    devices = [name for name in devices if "xdut." in name]
-    clamp = [name for name in devices if ".xclamp." in name]
-    if len(clamp) != 1:
-        raise WaveformError(f"expected one clamp noise term, found {len(clamp)}")
-    others = [name for name in devices if name not in clamp]
-    if not others:
-        raise WaveformError("no device noise terms in the channel")
-
-    circuit = sum(np.real(spectra[name]) ** 2 for name in others)
-    raw_clamp = np.real(spectra[clamp[0]]) ** 2
-
-    # 4kT/Ron across the clamp, through the measured clamp-to-RES transimpedance
-    ac_frequency = np.real(vector(response, "frequency"))
-    transimpedance = np.abs(vector(response, "v(res_pin)"))
-    resistance = float(np.real(vector(response, "v(det_pin)")[0] - vector(response, "v(vg)")[0]))
-    if not resistance > 0:
-        raise WaveformError("clamp resistance from the AC run is not positive")
-    gain = np.interp(frequency, ac_frequency, transimpedance)
-    clamp_density = 4 * design.BOLTZMANN * kelvin / resistance * gain ** 2
-
-    scale = (design.PACKET_CHARGE / design.ELECTRON_CHARGE / design.RESIDUE_STEP) ** 2
-    circuit_e = math.sqrt(figures.shaped_variance(frequency, circuit) * scale)
-    clamp_e = math.sqrt(figures.shaped_variance(frequency, clamp_density) * scale)
-    detector_current = 10e-9
-    packets = detector_current * design.FRAME / design.PACKET_CHARGE
-    packets_e = figures.packet_electrons(packets, kelvin)
-    total = math.sqrt(circuit_e ** 2 + clamp_e ** 2 + packets_e ** 2)
-
-    lines = [("noise_e", total), ("noise_circuit_e", circuit_e), ("noise_clamp_e", clamp_e),
-             ("noise_packets_e", packets_e), ("clamp_ron_ohm", resistance)]
-    if np.all(np.isfinite(raw_clamp)) and np.all(raw_clamp >= 0):
-        lines.append(("noise_clamp_raw_e", math.sqrt(figures.shaped_variance(frequency, raw_clamp) * scale)))
-    else:
-        print("note: the kit's clamp term is negative or not finite, so only 4kT/Ron is used")
-    return lines
 
 
 POSTS = {"transfer": transfer, "settle": settle, "surge": surge, "noise": noise}

@@ -1,7 +1,9 @@
 * stepic packet subtractor: charge per cycle, fire flag and fire enable
 .param refp=1.009
 
-xdut vg ibuf vrefp vrefn clk dec fire_en fire vdd 0 stepic_packet
+xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
+xvgcopy vg vcopy ibuf vdd 0 stepic_vgcopy
+xdut vg vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
 
 * the residue follower's IBUF diode biases the vg copy
 xbias bias_out bias_res ibuf vdd 0 stepic_buffer
@@ -29,8 +31,8 @@ rdec dc0 dec 1k
 ven en0 0 pwl(0 {vdd} 400n {vdd} 400.2n 0 560n 0 560.2n {vdd})
 ren en0 fire_en 1k
 
-.nodeset v(xdut.s1)=0
-.save i(vvg) v(fire) v(xdut.vcopy) v(vdd) v(rp)
+.nodeset v(xphases.s1)=0
+.save i(vvg) v(fire) v(vcopy) v(vdd) v(rp)
 
 .control
 set num_threads=1
@@ -62,9 +64,9 @@ while pass < 3
     meas tran vrefp_nominal find v(rp) at=1n
     let swing[0] = vrefp_nominal
     let swing[1] = vrefp_nominal - 0.2
-    meas tran vcopy_quiet find v(xdut.vcopy) at=100n
-    meas tran vcopy_max max v(xdut.vcopy) from=100n to=400n
-    meas tran vcopy_min min v(xdut.vcopy) from=100n to=400n
+    meas tran vcopy_quiet find v(vcopy) at=100n
+    meas tran vcopy_max max v(vcopy) from=100n to=400n
+    meas tran vcopy_min min v(vcopy) from=100n to=400n
     let vcopy_range[0] = vcopy_min
     let vcopy_range[1] = vcopy_max
     let vcopy_range[2] = vcopy_quiet

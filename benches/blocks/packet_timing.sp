@@ -1,5 +1,7 @@
 * stepic packet subtractor: clock delay, switch order, non-overlap and supply current
-xdut vg ibuf vrefp vrefn clk dec fire_en fire vdd 0 stepic_packet
+xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
+xvgcopy vg vcopy ibuf vdd 0 stepic_vgcopy
+xdut vg vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
 
 * the residue follower's IBUF diode biases the vg copy
 xbias bias_out bias_res ibuf vdd 0 stepic_buffer
@@ -26,9 +28,9 @@ vdec dc0 0 pwl(0 {vdd} 61.3n {vdd} 61.5n 0 181.3n 0 181.5n {vdd} 341.3n {vdd} 34
 + 381.3n 0 381.5n {vdd})
 rdec dc0 dec 1k
 
-.nodeset v(xdut.s1)=0
-.save v(clk) v(fire) v(vdd) i(vsup) v(xdut.clkd) v(xdut.ph1) v(xdut.ph2) v(xdut.ph2b)
-+ v(xdut.ph1l) v(xdut.ph1lb) v(xdut.ph2l)
+.nodeset v(xphases.s1)=0
+.save v(clk) v(fire) v(vdd) i(vsup) v(xphases.clkd) v(ph1) v(ph2) v(ph2b)
++ v(ph1l) v(ph1lb) v(ph2l)
 
 .control
 set num_threads=1
@@ -50,8 +52,8 @@ end
 echo "fire_errors = $&errors"
 
 * clock delay and fire flag, cycle 4 (no fire before it)
-meas tran clkd_delay trig v(clk) val=$&half rise=5 targ v(xdut.clkd) val=$&half rise=5
-meas tran clkd_fall_delay trig v(clk) val=$&half fall=5 targ v(xdut.clkd) val=$&half fall=5
+meas tran clkd_delay trig v(clk) val=$&half rise=5 targ v(xphases.clkd) val=$&half rise=5
+meas tran clkd_fall_delay trig v(clk) val=$&half fall=5 targ v(xphases.clkd) val=$&half fall=5
 meas tran fire_delay trig v(clk) val=$&half rise=5 targ v(fire) val=$&half rise=2
 let clkd_delay_ns = clkd_delay * 1e9
 let clkd_fall_delay_ns = clkd_fall_delay * 1e9
@@ -75,18 +77,18 @@ let n = 0
 while n < 2
   let t0 = 180e-9 + 40e-9 * n
   let t1 = t0 + 20e-9
-  meas tran t1_off when v(xdut.ph1)=0.8 fall=1 td=$&t0
-  meas tran t2n_on when v(xdut.ph2)=0.8 rise=1 td=$&t0
-  meas tran t2p_on when v(xdut.ph2b)=0.3 fall=1 td=$&t0
-  meas tran b1n_off when v(xdut.ph1l)=1.25 fall=1 td=$&t0
-  meas tran b1p_off when v(xdut.ph1lb)=0.75 rise=1 td=$&t0
-  meas tran b2_on when v(xdut.ph2l)=0.25 rise=1 td=$&t0
-  meas tran t2n_off when v(xdut.ph2)=0.8 fall=1 td=$&t1
-  meas tran t2p_off when v(xdut.ph2b)=0.3 rise=1 td=$&t1
-  meas tran t1_on when v(xdut.ph1)=0.8 rise=1 td=$&t1
-  meas tran b2_off when v(xdut.ph2l)=0.25 fall=1 td=$&t1
-  meas tran b1n_on when v(xdut.ph1l)=0.25 rise=1 td=$&t1
-  meas tran b1p_on when v(xdut.ph1lb)=0.75 fall=1 td=$&t1
+  meas tran t1_off when v(ph1)=0.8 fall=1 td=$&t0
+  meas tran t2n_on when v(ph2)=0.8 rise=1 td=$&t0
+  meas tran t2p_on when v(ph2b)=0.3 fall=1 td=$&t0
+  meas tran b1n_off when v(ph1l)=1.25 fall=1 td=$&t0
+  meas tran b1p_off when v(ph1lb)=0.75 rise=1 td=$&t0
+  meas tran b2_on when v(ph2l)=0.25 rise=1 td=$&t0
+  meas tran t2n_off when v(ph2)=0.8 fall=1 td=$&t1
+  meas tran t2p_off when v(ph2b)=0.3 rise=1 td=$&t1
+  meas tran t1_on when v(ph1)=0.8 rise=1 td=$&t1
+  meas tran b2_off when v(ph2l)=0.25 fall=1 td=$&t1
+  meas tran b1n_on when v(ph1l)=0.25 rise=1 td=$&t1
+  meas tran b1p_on when v(ph1lb)=0.75 fall=1 td=$&t1
   meas tran fire_rise when v(fire)=$&half rise=1 td=$&t0
   let t2_on = t2n_on
   if t2p_on lt t2_on
@@ -122,7 +124,7 @@ while n < 2
   let n = n + 1
 end
 meas tran fire_rise when v(fire)=$&half rise=1 td=180n
-meas tran ph2_rise when v(xdut.ph2)=$&half rise=1 td=180n
+meas tran ph2_rise when v(ph2)=$&half rise=1 td=180n
 let ph2_after_fire_ns = (ph2_rise - fire_rise) * 1e9
 let nonoverlap_12_ns = 1e9 * vecmin(on12)
 let nonoverlap_21_ns = 1e9 * vecmin(on21)
