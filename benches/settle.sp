@@ -14,11 +14,14 @@ idetector 0 det_src 1u
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
+* gear as in the transfer bench, and a 20 ps step for the settling edge itself
+.options method=gear
+
 .control
-save v(clk_pin) v(xdut.vg) v(xdut.xcore.ph2)
+save v(clk_pin) v(fire_pin) v(xdut.xcore.dec) v(xdut.vg) v(xdut.xcore.ph2)
 tran 20p 1.2u
 set filetype=binary
-write settle.raw v(clk_pin) v(xdut.vg) v(xdut.xcore.ph2)
+write settle.raw v(clk_pin) v(fire_pin) v(xdut.xcore.dec) v(xdut.vg) v(xdut.xcore.ph2)
 .endc
 
 .end

@@ -17,11 +17,16 @@ bsurge 0 det_src i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) 
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
+* integration as in the transfer bench
+.options method=gear
+.param step_limit=1n
+.csparam step_limit={step_limit}
+
 .control
-save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate)
-tran 1n 12.2u
+save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
+tran 1n 12.2u 0 $&step_limit
 set filetype=binary
-write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate)
+write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
 .endc
 
 .end

@@ -17,16 +17,22 @@ idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
+* gear and a 1 ns step limit: halving the limit moves D by under 0.005 packets, and trap
+* with long steps once flipped the FIRE latch across a CLKD edge
+.options method=gear
+.param step_limit=1n
+.csparam step_limit={step_limit}
+
 .control
-save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(vdd_src) i(vsupply) v(vclamp_src) i(vclamp)
+save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(vdd_src) i(vsupply) v(vclamp_src) i(vclamp)
 + v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
 + v(fire_en_src) i(vfire_en) v(clk_src) i(vclk) v(rst_src) i(vrst)
-tran 1n 21.02u
+tran 1n 21.02u 0 $&step_limit
 let power = -v(vdd_src)*i(vsupply) - v(vclamp_src)*i(vclamp) - v(vcm_src)*i(vcm)
 + - v(vth_src)*i(vth) - v(vrefp_src)*i(vrefp) + 10u*v(ibias_pin) + 10u*v(ibuf_pin)
 + - v(fire_en_src)*i(vfire_en) - v(clk_src)*i(vclk) - v(rst_src)*i(vrst)
 set filetype=binary
-write transfer.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) power
+write transfer.raw v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) power
 .endc
 
 .end

@@ -42,6 +42,19 @@ class Record:
             raise WaveformError("clock period is not 40 ns throughout")
         self.fire_at_falling = sample(time, fire, self.falling) > vdd / 2
 
+    def fire_dec_mismatches(self, dec, vdd, first=0):
+        """Cycles from rising edge first on whose falling edge FIRE and DEC differ.
+
+        The comparator's latch holds DEC for the cycle and the FIRE latch takes it at CLKD,
+        so with FIRE_EN high both must agree at every falling edge."""
+        if len(dec) != len(self.time):
+            raise WaveformError("DEC and the time axis differ in length")
+        if first >= len(self.rising):
+            raise WaveformError("no cycle to compare FIRE and DEC in")
+        falling = self.falling > self.rising[first]
+        decided = sample(self.time, dec, self.falling[falling]) > vdd / 2
+        return int(np.count_nonzero(decided != self.fire_at_falling[falling]))
+
     def count(self, first, last):
         """FIRE samples on the falling edges between two rising edges (by index)."""
         start, stop = self.rising[first], self.rising[last]

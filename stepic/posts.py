@@ -18,6 +18,9 @@ START_UP_CYCLES = 25
 TRANSFER_FRAMES = 5
 SETTLE_PACKETS = 10
 
+# RST is high for the first 200 ns, five cycles
+RESET_CYCLES = 5
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -42,6 +45,11 @@ def charge_between(time, current, start, stop):
 def channel_record(waves, vdd):
     return Record(vector(waves, "time"), vector(waves, "v(clk_pin)"),
                   vector(waves, "v(fire_pin)"), vector(waves, "v(res_pin)"), vdd)
+
+
+def fire_dec(waves, record, vdd):
+    """Cycles after the power-up reset in which FIRE disagrees with the comparator."""
+    return record.fire_dec_mismatches(vector(waves, "v(xdut.xcore.dec)"), vdd, first=RESET_CYCLES)
 
 
 def transfer(folder, vdd):
@@ -73,6 +81,7 @@ def transfer(folder, vdd):
     start, stop = record.rising[first], record.rising[first + design.FRAME_CYCLES]
     energy = charge_between(time, power, start, stop)
 
+    lines.append(("fire_dec_mismatch", fire_dec(waves, record, vdd)))
     lines.append(("frame_error_pct", figures.frame_error_pct(charges, results)))
     lines.append(("inl_pct", figures.inl_pct(currents, results)))
     lines.append(("power_mw", 1e3 * energy / (stop - start)))
@@ -89,8 +98,10 @@ def settle(folder, vdd):
     times, unsettled = figures.settle_times(time, vg, rising, starts)
     if len(times) < SETTLE_PACKETS:
         raise WaveformError(f"only {len(times)} packets to judge, {SETTLE_PACKETS} needed")
+    record = Record(time, vector(waves, "v(clk_pin)"), vector(waves, "v(fire_pin)"),
+                    np.zeros_like(time), vdd)
     return [("vg_settle_ns", 1e9 * times.max()), ("packets", len(times)),
-            ("unsettled_packets", unsettled)]
+            ("unsettled_packets", unsettled), ("fire_dec_mismatch", fire_dec(waves, record, vdd))]
 
 
 def surge(folder, vdd):
@@ -138,6 +149,7 @@ def surge(folder, vdd):
     charge_error = figures.to_full_scale_pct(abs(counted - expected))
 
     return [("vin_max_v", vin_max), ("recovery_us", 1e6 * recovery), ("d_reference", reference),
+            ("fire_dec_mismatch", fire_dec(waves, record, vdd)),
             ("d_counted", counted), ("d_expected", expected), ("charge_error_pct", charge_error)]
 
 

@@ -18,10 +18,12 @@ def square(time, first_edge, period, high, edge=0.2e-9):
 
 
 def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACKET_CHARGE,
-        follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9, surge=None):
+        follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9, surge=None,
+        stray_fires=()):
     """Detector currents per frame; the first frame's current also runs during start-up.
 
-    surge is (start, length, current), added on top of the frame current."""
+    surge is (start, length, current), added on top of the frame current. In the cycles
+    listed in stray_fires, FIRE rises although the comparator's DEC stays low."""
     cycles = start_up_cycles + design.FRAME_CYCLES * len(currents)
     stop = FIRST_EDGE + cycles * design.CLOCK_PERIOD + tail
     time = np.arange(0.0, stop, step)
@@ -38,6 +40,7 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
     # integrate cycle by cycle, with packets landing after each decision
     output = np.empty_like(time)
     fire = np.zeros_like(time)
+    dec = np.zeros_like(time)
     level = 0.9
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * current[1:])))
     packets_before = np.zeros_like(time)
@@ -50,6 +53,10 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
         decision = out_at_edge < THRESHOLD
         fired.append(decision)
         window = (time >= edge + fire_delay) & (time < edge + fire_delay + design.CLOCK_PERIOD)
+        held = (time >= edge + 1e-9) & (time < edge + 1e-9 + design.CLOCK_PERIOD)
+        dec[held] = VDD if decision else 0.0
+        if cycle in stray_fires:
+            decision = True
         fire[window] = VDD if decision else 0.0
         if decision:
             count += 1
@@ -58,4 +65,4 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
     residue = follower_gain * output - FOLLOWER_OFFSET
     clock = square(time, FIRST_EDGE, design.CLOCK_PERIOD, VDD)
     return {"time": time, "v(clk_pin)": clock, "v(fire_pin)": fire, "v(res_pin)": residue,
-            "i(vdetector)": current}, edges
+            "v(xdut.xcore.dec)": dec, "i(vdetector)": current}, edges

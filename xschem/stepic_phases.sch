@@ -483,13 +483,13 @@ C {devices/lab_pin.sym} 3620 670 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 3580 640 0 0 {name=l307 lab=A1LB}
 C {devices/lab_pin.sym} 3620 640 0 1 {name=l308 lab=VSS}
 T {minimum size, opens b1 fast} 3720 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=M78 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=M78 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 770 0 1 {name=l309 lab=VDD}
 C {devices/lab_pin.sym} 3620 830 0 1 {name=l310 lab=PH1L}
 C {devices/lab_pin.sym} 3580 800 0 0 {name=l311 lab=A1LB}
 C {devices/lab_pin.sym} 3620 800 0 1 {name=l312 lab=VDD}
-T {l 1 ramps b1 gate over about 4 ns} 3720 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 960 0 0 {name=M79 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {l 0.5 ramps b1 gate over about 1.5 ns, within the vg copy's reach} 3720 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 960 0 0 {name=M79 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 930 0 1 {name=l313 lab=PH1LB}
 C {devices/lab_pin.sym} 3620 990 0 1 {name=l314 lab=VSS}
 C {devices/lab_pin.sym} 3580 960 0 0 {name=l315 lab=PH1L}
@@ -501,10 +501,10 @@ C {devices/lab_pin.sym} 3620 1150 0 1 {name=l318 lab=PH1LB}
 C {devices/lab_pin.sym} 3580 1120 0 0 {name=l319 lab=PH1L}
 C {devices/lab_pin.sym} 3620 1120 0 1 {name=l320 lab=VDD}
 T {fast rise opens b1} 3720 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1280 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1280 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 1250 0 1 {name=l321 lab=PH1L}
 C {devices/lab_pin.sym} 3600 1310 0 1 {name=l322 lab=VSS}
-T {ramp load, 20 ff} 3720 1270 0 0 0.2 0.2 {}
+T {ramp load, 9 ff} 3720 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1440 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 1410 0 1 {name=l323 lab=PH1LB}
 C {devices/lab_pin.sym} 3600 1470 0 1 {name=l324 lab=VSS}

@@ -5,54 +5,79 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=VG}
-C {devices/opin.sym} -400 -570 0 0 {name=p2 lab=VCOPY}
-C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=IBUF}
-C {devices/iopin.sym} -400 -510 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=VSS}
-T {top-plate recharge level, a copy of vg} -180 -75 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -10 0 0 {name=M1 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 -40 0 1 {name=lc2a lab=PBIAS}
-C {devices/lab_pin.sym} 140 20 0 1 {name=lc2b lab=VSS}
-C {devices/lab_pin.sym} 100 -10 0 0 {name=lc2c lab=IBUF}
-C {devices/lab_pin.sym} 140 -10 0 1 {name=lc2d lab=VSS}
-T {5 uA, half the ibuf diode} 240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 150 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 120 0 1 {name=lc8a lab=VDD}
-C {devices/lab_pin.sym} 140 180 0 1 {name=lc8b lab=PBIAS}
-C {devices/lab_pin.sym} 100 150 0 0 {name=lc8c lab=PBIAS}
-C {devices/lab_pin.sym} 140 150 0 1 {name=lc8d lab=VDD}
-T {tail bias diode} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 310 0 0 {name=M3 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 280 0 1 {name=lc14a lab=VDD}
-C {devices/lab_pin.sym} 140 340 0 1 {name=lc14b lab=CTAIL}
-C {devices/lab_pin.sym} 100 310 0 0 {name=lc14c lab=PBIAS}
-C {devices/lab_pin.sym} 140 310 0 1 {name=lc14d lab=VDD}
-T {40 uA tail, eight times m102, settles the recharge kick within phase 1 at ss_cold} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 470 0 0 {name=M4 L=0.5 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 440 0 1 {name=lc20a lab=CTAIL}
-C {devices/lab_pin.sym} 140 500 0 1 {name=lc20b lab=MIRA}
-C {devices/lab_pin.sym} 100 470 0 0 {name=lc20c lab=VG}
-C {devices/lab_pin.sym} 140 470 0 1 {name=lc20d lab=CTAIL}
-T {lvt with its well on the tail, follows vg up to 1.2 v, weak inversion for gm} 240 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 630 0 0 {name=M5 L=0.5 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 600 0 1 {name=lc26a lab=CTAIL}
-C {devices/lab_pin.sym} 140 660 0 1 {name=lc26b lab=VCOPY}
-C {devices/lab_pin.sym} 100 630 0 0 {name=lc26c lab=VCOPY}
-C {devices/lab_pin.sym} 140 630 0 1 {name=lc26d lab=CTAIL}
-T {matches m104, output tied back for unity gain} 240 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 790 0 0 {name=M6 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 760 0 1 {name=lc32a lab=MIRA}
-C {devices/lab_pin.sym} 140 820 0 1 {name=lc32b lab=VSS}
-C {devices/lab_pin.sym} 100 790 0 0 {name=lc32c lab=MIRA}
-C {devices/lab_pin.sym} 140 790 0 1 {name=lc32d lab=VSS}
-T {mirror diode near 0.55 v, so both sides match at rest, l 2 keeps the copy within 15 mV at vg 1.0 v} 240 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 950 0 0 {name=M7 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 920 0 1 {name=lc38a lab=VCOPY}
-C {devices/lab_pin.sym} 140 980 0 1 {name=lc38b lab=VSS}
-C {devices/lab_pin.sym} 100 950 0 0 {name=lc38c lab=MIRA}
-C {devices/lab_pin.sym} 140 950 0 1 {name=lc38d lab=VSS}
-T {mirror output, matches m106} 240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 1120 0 0 {name=C1 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1090 0 1 {name=lc90a lab=VCOPY}
-C {devices/lab_pin.sym} 120 1150 0 1 {name=lc90b lab=VSS}
-T {146 ff holds the 50 fc recharge kick to about 0.25 v} 240 1110 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=VSENSE}
+C {devices/opin.sym} -400 -540 0 0 {name=p3 lab=VCOPY}
+C {devices/ipin.sym} -400 -510 0 0 {name=p4 lab=IBUF}
+C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=VSS}
+T {bias from the ibuf line} -180 -75 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PBIAS}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=IBUF}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {5 uA, half the ibuf diode} 120 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M2 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l6 lab=PBIAS}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l7 lab=PBIAS}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
+T {pmos bias diode, wide for a low saturation voltage in the tail} 120 150 0 0 0.2 0.2 {}
+T {input stage} 420 -75 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=2 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=CTAIL}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=PBIAS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
+T {10 uA tail, twice m2, leaves the pair its headroom with vg at 1.0 v and 1.62 v} 720 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M4 L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l13 lab=CTAIL}
+C {devices/lab_pin.sym} 620 190 0 1 {name=l14 lab=MIRA}
+C {devices/lab_pin.sym} 580 160 0 0 {name=l15 lab=VSENSE}
+C {devices/lab_pin.sym} 620 160 0 1 {name=l16 lab=CTAIL}
+T {lvt, well on the tail, follows vg up to 1.0 v at 1.62 v} 720 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=M5 L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l17 lab=CTAIL}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l18 lab=X}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l19 lab=VG}
+C {devices/lab_pin.sym} 620 320 0 1 {name=l20 lab=CTAIL}
+T {matches m4, small gate on vg; the output stage inverts, so vg drives this side} 720 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l21 lab=MIRA}
+C {devices/lab_pin.sym} 620 510 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l23 lab=MIRA}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l24 lab=VSS}
+T {mirror diode, wide so its low gate voltage leaves the pair in saturation at vg 0.45 v, ff_hot} 720 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 610 0 1 {name=l25 lab=X}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l27 lab=MIRA}
+C {devices/lab_pin.sym} 620 640 0 1 {name=l28 lab=VSS}
+T {matches m6} 720 630 0 0 0.2 0.2 {}
+T {output stage} 1020 -75 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l29 lab=VCOPY}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l31 lab=X}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=VSS}
+T {six times m7 at six times its current, so x sits at the diode voltage and the copy has no built-in offset} 1320 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=2 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 1220 190 0 1 {name=l34 lab=VCOPY}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l35 lab=PBIAS}
+C {devices/lab_pin.sym} 1220 160 0 1 {name=l36 lab=VDD}
+T {30 uA load, six times m2, l 2 so its current holds as vcopy moves} 1320 150 0 0 0.2 0.2 {}
+T {compensation and load} 1620 -75 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R1 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l37 lab=X}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l38 lab=XZ}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=VSS}
+T {about 6 kohm, above 1/gm of m8, puts the miller zero in the left half plane} 1920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l40 lab=XZ}
+C {devices/lab_pin.sym} 1800 190 0 0 {name=l41 lab=VCOPY}
+T {200 ff miller capacitor sets the unity gain near 50 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 290 0 0 {name=l42 lab=VCOPY}
+C {devices/lab_pin.sym} 1800 350 0 0 {name=l43 lab=VSS}
+T {50 ff holds vcopy through the switch edges} 1920 310 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 .param refp=1.009
 
 xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
-xvgcopy vg vcopy ibuf vdd 0 stepic_vgcopy
+xvgcopy vg vcopy vcopy ibuf vdd 0 stepic_vgcopy
 xdut vg vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
 
 * the residue follower's IBUF diode biases the vg copy
@@ -31,8 +31,17 @@ rdec dc0 dec 1k
 ven en0 0 pwl(0 {vdd} 400n {vdd} 400.2n 0 560n 0 560.2n {vdd})
 ren en0 fire_en 1k
 
+* vg while packets fire after a surge: the clamp's source with vdet on its drain and the
+* packets' 1.1 uA drawn from it; the copy must follow vg up to there (1.0 V at most)
+xclamp clamp_drain clamp_source clamp_gate 0 stepic_clamp
+vclamp_drain clamp_drain 0 {vdet}
+vclamp_gate clamp_bias 0 1.85
+rclamp_gate clamp_bias clamp_gate 1k
+iclamp_load clamp_source 0 1.1u
+cclamp_load clamp_source 0 200f
+
 .nodeset v(xphases.s1)=0
-.save i(vvg) v(fire) v(vcopy) v(vdd) v(rp)
+.save i(vvg) v(fire) v(vcopy) v(vg) v(ph1) v(vdd) v(rp) v(clamp_source)
 
 .control
 set num_threads=1
@@ -44,14 +53,24 @@ let qlow = unitvec(16) * 0
 let qvg1 = unitvec(16) * 0
 let swing = unitvec(2) * 0
 let vcopy_range = unitvec(3) * 0
+let copy_error = unitvec(2) * 0
 
-* pass 0 nominal, pass 1 with vg at 1.0 v, pass 2 with vrefp 0.2 v lower
+* pass 0 nominal, pass 1 with vg at its level after a surge, pass 2 with vrefp 0.2 v lower
 * injection is the intercept of charge against reference swing, because with
 * vrefp = vrefn the bottom plate floats and its own offset would count
+op
+let surge_level = v(clamp_source) + 0.05
+if surge_level gt 1.0
+  let surge_level = 1.0
+end
+setplot const
+let vg_high = op1.surge_level
+echo "vg_high_v = $&vg_high"
+
 let pass = 0
 while pass < 3
   if pass = 1
-    alter vvg dc = 1.0
+    alter vvg dc = $&vg_high
   end
   if pass = 2
     let vlow = swing[1]
@@ -78,6 +97,22 @@ while pass < 3
     let ts = t1 + 20e-9
     meas tran qcycle integ i(vvg) from=$&t1 to=$&t2
     meas tran vfire find v(fire) at=$&ts
+
+    * copy error where phase 1 ends after a fired cycle, read as ph1 starts to fall,
+    * so that the switch's own gate kick is not counted as an error of the copy
+    if pass < 2
+      if fired[k - 1] = 1
+        let before = t1 - 1e-9
+        let edge_start = 0.9 * v(vdd)[0]
+        meas tran phase1_end when v(ph1)=$&edge_start fall=1 td=$&before
+        meas tran copy_at_end find v(vcopy) at=$&phase1_end
+        meas tran vg_at_end find v(vg) at=$&phase1_end
+        let error = abs(copy_at_end - vg_at_end)
+        if error gt copy_error[pass]
+          let copy_error[pass] = error
+        end
+      end
+    end
     if pass = 0
       let q[k] = -qcycle * 1e15
       let f[k] = vfire gt half
@@ -153,10 +188,43 @@ while k < 16
   end
   let k = k + 1
 end
+* packets after a fired cycle against packets after a quiet one, at both vg levels
+let history = unitvec(2) * 0
+let pass = 0
+while pass < 2
+  let after_fired = 0
+  let after_quiet = 0
+  let count_fired = 0
+  let count_quiet = 0
+  let k = 3
+  while k < 16
+    if fired[k] = 1
+      if pass = 0
+        let qk = q[k]
+      else
+        let qk = qvg1[k]
+      end
+      if fired[k - 1] = 1
+        let after_fired = after_fired + qk
+        let count_fired = count_fired + 1
+      else
+        let after_quiet = after_quiet + qk
+        let count_quiet = count_quiet + 1
+      end
+    end
+    let k = k + 1
+  end
+  let history[pass] = abs(after_fired / count_fired - after_quiet / count_quiet)
+  let pass = pass + 1
+end
+let q_history_fc = vecmax(history)
+let vcopy_error_mv = 1e3 * vecmax(copy_error)
+let vcopy_error_vg_high_mv = 1e3 * copy_error[1]
+
 let q_fire_fc = qsum / fire_count
 let q_fire_spread_fc = qmax - qmin
 let q_inj_fc = qinj_sum / fire_count
-let q_fire_vg1_fc = qvg1_sum / fire_count
+let q_fire_vg_high_fc = qvg1_sum / fire_count
 let vcopy_offset_mv = 1e3 * (vcopy_range[2] - 0.55)
 let vcopy_kick_mv = 1e3 * (vcopy_range[1] - vcopy_range[0])
 echo "fire_count = $&fire_count"
@@ -168,8 +236,11 @@ echo "fire_pattern_errors = $&wrong"
 echo "q_fire_en_low_max_fc = $&qenlow"
 echo "fire_en_low_fires = $&enlow_fires"
 echo "q_inj_fc = $&q_inj_fc"
-echo "q_fire_vg1_fc = $&q_fire_vg1_fc"
+echo "q_fire_vg_high_fc = $&q_fire_vg_high_fc"
 echo "vcopy_offset_mv = $&vcopy_offset_mv"
 echo "vcopy_kick_mv = $&vcopy_kick_mv"
+echo "vcopy_error_mv = $&vcopy_error_mv"
+echo "vcopy_error_vg_high_mv = $&vcopy_error_vg_high_mv"
+echo "q_history_fc = $&q_history_fc"
 .endc
 .end
