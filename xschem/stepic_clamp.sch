@@ -14,7 +14,3 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VCLAMP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VG}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {W/L 20/1: under 2 kohm in triode at ss_cold, L 1 um against DIBL at 5 V} 60 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 0 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 lab=VG}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l6 lab=VSS}
-T {wire estimate} 320 -10 0 0 0.2 0.2 {}
