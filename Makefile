@@ -28,6 +28,14 @@ build/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	@test -s $@ && test -s $(basename $@).mag
 
+# a PNG of every drawn cell under doc/, with the klayout module that $PYTHON_EXE has
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: pictures
+pictures: layout
+	@set -e; for script in $(wildcard layout/*.tcl); do \
+	  $(PICTURE_PYTHON) doc/plots/layout_png.py $$(basename $$script .tcl); done
+
 sim: netlists
 	signoff sim signoff/stepic.toml transfer --corner tt
 
