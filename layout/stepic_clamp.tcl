@@ -13,7 +13,8 @@ set bottom [expr {$half - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
 move to ${left}um ${bottom}um
 select clear
 
-# coordinates below are in um from the device centre
+# coordinates are in um from the device centre, and follow the PDK cell's
+# geometry for w 5 l 1 nf 4, so they must be checked when the device changes
 proc draw {layer x1 y1 x2 y2} {
     global half
     box [expr {$half + $x1}]um [expr {$half + $y1}]um [expr {$half + $x2}]um [expr {$half + $y2}]um
@@ -26,8 +27,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# diffusion columns at a 1.29 um pitch: drain on the outer and centre ones,
-# source on the two inner ones to keep VG's junction small
+# drain on the outer and centre columns, source on the two inner ones to keep
+# the junction at VG small
 set pitch 1.29
 set drain_columns [list [expr {-2 * $pitch}] 0 [expr {2 * $pitch}]]
 set source_columns [list [expr {-$pitch}] $pitch]
