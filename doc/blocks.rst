@@ -23,6 +23,57 @@ VG with DET at 5 V, 1 uA (V)    0.852    0.748    0.946
 VG with DET at 5 V, 10 nA (V)   1.037    0.893    1.166    1.2 at ff_hot
 =============================== ======== ======== ======== ===============
 
+The clamp is drawn by the Magic script layout/stepic_clamp.tcl, which places the PDK's
+nfet_g5v0d10v5 cell and draws the straps, labels and ports itself.
+
+=================== ===========================================================================
+Item                Layout
+=================== ===========================================================================
+device              four fingers of W/L = 5/1 um at a 1.29 um pitch
+drain (DET)         outer and centre diffusion columns, strapped on metal2, port on the left edge
+source (VG)         two inner columns, strapped on metal2, port on the right edge
+gate (VCLAMP)       top poly contacts strapped on metal1, port on the top edge
+body (VSS)          p+ guard ring round the device, tied on metal1 on three sides, port on the
+                    bottom edge
+thick-oxide marker  one shape over the device and the guard ring, written by Magic
+cell                8.4 x 8.4 um, 70.6 um2 (budget 600 um2)
+=================== ===========================================================================
+
+VG takes the two inner columns, so it carries the smaller junction (2.9 um2 against 4.35 um2
+on DET), with less leakage and capacitance at the virtual ground. The top side of the guard
+ring stays on li1 so that the gate strap can leave the ring on metal1.
+
+.. figure:: stepic_clamp_layout.png
+
+   Generated from build/layout/stepic_clamp.gds by doc/plots/layout_png.py (``make pictures``).
+
+The drawn clamp is signed off on its own by ``signoff run signoff/stepic_clamp.toml``, with
+zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match (one device after
+parallel fingers are merged, four ports) and 10.1 fF of extracted wiring capacitance. Its
+row, clamp_guard, steps DET from 0.56 V to vdet through 1 kohm with 200 fF of detector
+capacitance, feeds VCLAMP at 1.85 V through 1 kohm, and loads VG with a 200 fF cap_mim_m3_1
+(standing in for Cfb to OUT, which the amplifier holds) and an nfet_01v8 mirror that sinks
+about 10 nA. The figure is the highest VG over 40 us, by which time VG has settled. Without
+the sink the clamp would sit deep in subthreshold and VG would climb past 1.3 V, which never
+happens in the channel because the packets remove the detector current from VG.
+
+The figures below come from the extracted layout. The clamp_guard figures are from that
+``signoff run``, and the triode resistance from ``signoff sim signoff/stepic_clamp.toml clamp
+--corner CORNER``.
+
+=================================== ======== ======== ======== ===============
+Figure (bench)                      tt       ss_cold  ff_hot   Budget
+=================================== ======== ======== ======== ===============
+VG with DET stepped to vdet,        1.034    0.890    1.163    1.2
+10 nA drawn (clamp_guard, V)
+sink current at 40 us (clamp_guard, 10.64    10.47    10.78
+nA)
+triode resistance (clamp, ohm)      1320     1476     1274     2000 at ss_cold
+=================================== ======== ======== ======== ===============
+
+A planted fault, clamp_unstrapped_drain, leaves the right-hand drain column without its via to
+the DET strap. LVS reports the extra net and the unmerged finger, so the fault is caught.
+
 Integrator amplifier (stepic_ota)
 ---------------------------------
 

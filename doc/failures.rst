@@ -70,3 +70,11 @@ The noise bench gives 757 to 1184 electrons per frame against 500. About 60 % co
 OTA's NMOS fold sinks (M3, M4), whose transconductance at 48 uA exceeds that of the input
 pair. This is not fixed yet. Less sink transconductance (longer devices or degeneration) must
 fit the 0.23 V fold headroom at ss_cold.
+
+Clamp row refused without a supply
+----------------------------------
+
+The first sign-off run of the drawn clamp ended with an error on its clamp_guard row, because
+the bench never uses {vdd} while the corners set it. The clamp has no supply pin, and its gate
+bias of 1.85 V comes from the bench at every corner. The row now gives that as its reason, and
+the run passes.
