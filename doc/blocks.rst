@@ -64,9 +64,9 @@ The figures below come from the extracted layout. The clamp_guard figures are fr
 =================================== ======== ======== ======== ===============
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ===============
-VG with DET stepped to vdet,        1.034    0.890    1.163    1.2
+VG with DET stepped to vdet,        1.035    0.890    1.164    1.2
 10 nA drawn (clamp_guard, V)
-sink current at 40 us (clamp_guard, 10.64    10.47    10.78
+sink current at 40 us (clamp_guard, 10.50    10.38    10.59
 nA)
 triode resistance (clamp, ohm)      1320     1476     1274     2000 at ss_cold
 =================================== ======== ======== ======== ===============

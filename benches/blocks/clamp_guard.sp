@@ -11,11 +11,12 @@ rdet det_src det 1k
 cdet det 0 200f
 
 * integrator input: cfb to out, which the amplifier holds, and a 10 nA sink
+* long mirror devices keep the sink near 10 nA with VG far above the diode
 xcfb vg 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 iref 0 sink_gate 10n
-xref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 vsense vg sink_drain 0
-xsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 save v(vg) v(det) i(vsense)
