@@ -66,8 +66,8 @@ Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ===============
 VG with DET stepped to vdet,        1.035    0.890    1.164    1.2
 10 nA drawn (clamp_guard, V)
-sink current at 40 us (clamp_guard, 10.50    10.38    10.59
-nA)
+sink current at 40 us               10.50    10.38    10.59
+(clamp_guard, nA)
 triode resistance (clamp, ohm)      1320     1476     1274     2000 at ss_cold
 =================================== ======== ======== ======== ===============
 
