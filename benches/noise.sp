@@ -1,6 +1,9 @@
 * stepic input noise at 10 nA from .noise, packet in phase 1
 * The kit gives a fully-on nfet_g5v0d10v5 negative or wrong thermal noise, so the post
 * replaces the clamp's term with 4kT/Ron through the clamp-to-RES transimpedance of an AC run.
+* The VG copy's own noise is sampled onto the packet's top plate at the end of phase 1, which
+* .noise does not see. A second .noise run reads its devices' density at VCOPY, with the plate
+* on VCOPY as in phase 1, and the post takes the integrated variance as the sampled one.
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
@@ -26,6 +29,9 @@ noise v(res_pin) idetector dec 40 100 10g 1
 setplot noise1
 set filetype=binary
 write noise.raw
+noise v(xdut.vcopy) idetector dec 40 100 10g 1
+setplot noise3
+write copy_noise.raw
 alter idetector acmag = 0
 alter iclamp acmag = 1
 ac dec 40 100 10g

@@ -6,7 +6,7 @@ import pytest
 import channel_model
 from rawwriter import write_raw
 from stepic import design, posts
-from stepic.rawfile import WaveformError
+from stepic.rawfile import WaveformError, read
 
 CURRENTS = [10e-9, 100e-9, 500e-9, 750e-9, 1000e-9]
 
@@ -73,22 +73,45 @@ def test_unknown_bench(capsys):
     assert posts.main(["posts", "nothing"]) == 2
 
 
-def noise_files(folder, density, clamp_raw=1e-9, resistance=1500.0, transimpedance=1e3):
+OTA_DEVICES = {
+    "pair": ("xm1", "pfet_01v8_lvt"),
+    "sinks": ("xm3", "nfet_01v8"),
+    "ncascodes": ("xm5", "nfet_01v8"),
+    "psources": ("xm9", "pfet_01v8"),
+    "pcascodes": ("xm7", "pfet_01v8_lvt"),
+    "bias": ("xmb1", "nfet_01v8"),
+}
+
+
+def term(cell, instance, model):
+    return f"onoise.m.xdut.xcore.{cell}.{instance}.msky130_fd_pr__{model}"
+
+
+def with_components(spectra, name, value, frequency):
+    spectra[name] = np.full_like(frequency, value)
+    spectra[name + ".id"] = np.full_like(frequency, value)
+    spectra[name + ".1overf"] = np.full_like(frequency, 1e-12)
+
+
+def noise_files(folder, densities, clamp_raw=1e-9, resistance=1500.0, transimpedance=1e3,
+                copy_density=1e-18, drop=()):
+    """White output densities for each amplifier group and the follower, in V^2/Hz."""
     frequency = np.logspace(2, 10, 321)
-    device = "onoise.m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt"
-    clamp = "onoise.m.xdut.xcore.xclamp.xm1.msky130_fd_pr__nfet_g5v0d10v5"
-    spectra = {
-        "frequency": frequency,
-        "onoise_spectrum": np.full_like(frequency, math.sqrt(density + clamp_raw ** 2 + 1e-20)),
-        device: np.full_like(frequency, math.sqrt(density)),
-        device + ".id": np.full_like(frequency, math.sqrt(density)),
-        device + ".1overf": np.full_like(frequency, 1e-12),
-        clamp: np.full_like(frequency, clamp_raw),
-        clamp + ".id": np.full_like(frequency, clamp_raw),
-        "onoise_rdc": np.full_like(frequency, 1e-10),
-        "onoise_rdc_thermal": np.full_like(frequency, 1e-10),
-    }
+    spectra = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-6)}
+    for group, (instance, model) in OTA_DEVICES.items():
+        if group not in drop:
+            with_components(spectra, term("xota", instance, model), math.sqrt(densities[group]), frequency)
+    with_components(spectra, term("xbuffer", "xm3", "nfet_01v8"), math.sqrt(densities["buffer"]), frequency)
+    with_components(spectra, term("xclamp", "xm1", "nfet_g5v0d10v5"), clamp_raw, frequency)
+    spectra["onoise_rdc"] = np.full_like(frequency, 1e-10)
+    spectra["onoise_rdc_thermal"] = np.full_like(frequency, 1e-10)
     write_raw(folder / "noise.raw", spectra, plotname="Noise Spectral Density Curves")
+
+    copy = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-6)}
+    with_components(copy, term("xvgcopy", "xm7", "nfet_01v8"), math.sqrt(copy_density), frequency)
+    with_components(copy, term("xota", "xm1", "pfet_01v8_lvt"), 1e-6, frequency)
+    write_raw(folder / "copy_noise.raw", copy, plotname="Noise Spectral Density Curves")
+
     response = {
         "frequency": frequency.astype(complex),
         "v(res_pin)": np.full(len(frequency), transimpedance + 0j),
@@ -103,12 +126,22 @@ def electrons(variance):
     return math.sqrt(variance) * design.PACKET_CHARGE / design.ELECTRON_CHARGE / design.RESIDUE_STEP
 
 
+GROUP_DENSITIES = {"pair": 4e-17, "sinks": 9e-17, "ncascodes": 1e-18, "psources": 2e-17,
+                   "pcascodes": 5e-19, "bias": 3e-18, "buffer": 1e-17}
+
+
 def test_noise_known_answer(environment):
-    density = 1e-16
-    frequency = noise_files(environment, density)
+    frequency = noise_files(environment, GROUP_DENSITIES)
     result = figures_of(posts.noise(environment, 1.8))
     # white density: 2 S over the band, the bench resistor and device components left out
-    assert result["noise_circuit_e"] == pytest.approx(electrons(2 * density * frequency[-1]), rel=0.01)
+    band = 2 * frequency[-1]
+    for group, value in GROUP_DENSITIES.items():
+        name = "noise_other_buffer_e" if group == "buffer" else f"noise_{group}_e"
+        assert result[name] == pytest.approx(electrons(band * value), rel=0.01)
+    circuit = sum(GROUP_DENSITIES.values())
+    assert result["noise_circuit_e"] == pytest.approx(electrons(band * circuit), rel=0.01)
+    assert result["noise_ota_e"] == pytest.approx(electrons(band * (circuit - GROUP_DENSITIES["buffer"])), rel=0.01)
+    assert result["noise_other_e"] == pytest.approx(result["noise_other_buffer_e"])
     clamp = 4 * 1.380649e-23 * 300.15 / 1500.0 * 1e6
     assert result["noise_clamp_e"] == pytest.approx(electrons(2 * clamp * frequency[-1]), rel=0.01)
     assert result["noise_clamp_raw_e"] == pytest.approx(electrons(2 * 1e-18 * frequency[-1]), rel=0.01)
@@ -118,10 +151,42 @@ def test_noise_known_answer(environment):
     assert result["noise_e"] == pytest.approx(total)
 
 
+def test_noise_copy_sampled_known_answer(environment):
+    frequency = noise_files(environment, GROUP_DENSITIES, copy_density=1e-18)
+    result = figures_of(posts.noise(environment, 1.8))
+    # 0.8 packets a frame at 10 nA, each sampling the copy's whole variance onto 50 fF
+    variance = 1e-18 * (frequency[-1] - frequency[0])
+    expected = math.sqrt(0.8 * variance) * 50e-15 / design.ELECTRON_CHARGE
+    assert result["noise_copy_sampled_e"] == pytest.approx(expected, rel=1e-3)
+    assert result["noise_with_copy_e"] == pytest.approx(math.hypot(result["noise_e"], expected))
+
+
+def test_noise_with_a_missing_group_fails(environment):
+    noise_files(environment, GROUP_DENSITIES, drop=("sinks",))
+    with pytest.raises(WaveformError, match="sinks"):
+        posts.noise(environment, 1.8)
+
+
+def test_noise_with_a_garbled_term_fails(environment):
+    noise_files(environment, GROUP_DENSITIES)
+    spectra = read(environment / "noise.raw")
+    spectra["onoise.m.xdut.xota"] = np.full(len(spectra["frequency"]), 1e-9)
+    write_raw(environment / "noise.raw", spectra, plotname="Noise Spectral Density Curves")
+    with pytest.raises(WaveformError, match="names no device"):
+        posts.noise(environment, 1.8)
+
+
 def test_noise_with_a_missing_response_fails(environment):
-    noise_files(environment, 1e-16)
+    noise_files(environment, GROUP_DENSITIES)
     (environment / "clamp_ac.raw").unlink()
     with pytest.raises(WaveformError):
+        posts.noise(environment, 1.8)
+
+
+def test_noise_without_the_copy_run_fails(environment):
+    noise_files(environment, GROUP_DENSITIES)
+    (environment / "copy_noise.raw").unlink()
+    with pytest.raises(WaveformError, match="no such waveform file"):
         posts.noise(environment, 1.8)
 
 
