@@ -27,26 +27,83 @@ Integrator amplifier (stepic_ota)
 ---------------------------------
 
 A single-ended folded cascode with a pfet_01v8_lvt input pair (72/0.75 um, wells on the tail)
-and a 57 uA tail. The differential-to-single-ended mirror is on the NMOS side, because a
-low-threshold PMOS mirror at the top left its cascode in triode at ff_hot. Every bias comes
+and a 56 uA tail. The differential-to-single-ended mirror is on the NMOS side, because a
+low-threshold PMOS mirror at the top left its cascode in triode at ff_hot. Each fold sink
+(10/0.5 um) has 3.3 kohm of res_high_po in its source, which cuts its noise current to about
+4kT/R and hides its flicker noise. The folded branches carry 11 uA each, so most of the
+current flows in the input pair.
+
+The fold voltage is set by a replica. MB5 runs at the current density of the NMOS cascodes and
+sits on RB (res_high_po, 54 um), so the folds stay near I x RB (0.33 to 0.36 V over the corners)
+and track the drop across the sink resistors. A fixed diode let the folds drift from 0.34 V at
+ss_cold to 0.46 V at ff_hot, which pushed the NMOS cascode out of saturation at OUT = 0.5 V.
+The PMOS sources and the tail run at about 0.2 V of overdrive (L = 2 um) for low
+transconductance, and a 1 pF PMOS capacitor on BIASP filters the bias chain. Every bias comes
 from IBIAS through chains without a loop. The loop figures below use the integrator
 configuration with the detector, a clamp and the packet in phase 1.
 
 ================================= ======== ======== ======== ===========
 Figure (bench)                    tt       ss_cold  ff_hot   Budget
 ================================= ======== ======== ======== ===========
-DC gain (ota_loop, dB)            68.7     69.5     67.8     60
-lowest gain, OUT 0.50 to 1.15 V   63.8     66.4     60.5     60
+DC gain (ota_loop, dB)            70.5     71.6     68.4     60
+lowest gain, OUT 0.50 to 1.15 V   62.5     65.2     60.3     60
 (ota_swing, dB)
-loop unity gain, full load (MHz)  53.5     63.5     47.5     40
-phase margin, full load (deg)     77.3     77.2     77.3     65
-loop unity gain, 40 fF at OUT     94.8     116.9    81.8     70
+saturation margin, worst device   92       67       60       0
+(ota_swing, mV)
+loop unity gain, full load (MHz)  48.1     57.0     42.6     40
+phase margin, full load (deg)     77.3     77.1     77.3     65
+loop unity gain, 40 fF at OUT     87.4     107.5    74.8     70
 (MHz)
-phase margin, 40 fF at OUT (deg)  68.0     67.2     68.5     65
-VG settle after 50 fC (ota_step,  6.1      10.6     7.3      25
+phase margin, 40 fF at OUT (deg)  67.7     66.7     68.3     65
+VG settle after 50 fC (ota_step,  12.4     15.1     8.5      25
 ns)
-supply current (uA)               105.9    102.0    108.5    120
+supply current (uA)               84.4     81.1     86.5     120
 ================================= ======== ======== ======== ===========
+
+Noise
+~~~~~
+
+The noise bench prints each device group's share of the frame noise at 10 nA, in electrons
+with the frame's two-sample difference. The VG copy's own noise, sampled onto the packet's top
+plate at the end of phase 1, is outside ``.noise`` at RES. The bench reads the copy devices'
+density at VCOPY in a second ``.noise`` run and takes its integral from 100 Hz to 10 GHz as the
+sampled variance, once for each of the 0.8 packets of a frame at 10 nA. It is printed as
+``noise_copy_sampled_e`` and added only to ``noise_with_copy_e``.
+
+The amplifier's thermal noise at the output does not depend on its transconductance. With the
+loop bandwidth set by gm and the load, it comes to about 4kT x gamma x (1 + r) x C_VG x Cfb /
+C_OUT, where C_VG is all the capacitance at VG (detector, Cfb, the input pair and the VG copy's
+input), C_OUT the effective load and r the sinks' and sources' transconductance over the input
+pair's. Only C_VG, r and flicker noise are free once the 70 MHz and 40 MHz loop budgets fix the
+load. The input pair's own share (421 electrons at ff_hot) is therefore close to its floor
+with 200 fF of detector and 200 fF of Cfb, and a 1 um pair gave 467.
+
+The budget below sums to 500 electrons at ff_hot, the worst corner. The first cut and the
+present design come from ``signoff sim signoff/stepic.toml noise --corner CORNER`` on the
+schematic.
+
+============================== ========= ======== ======== ======== ========
+Group (electrons rms a frame)  first cut budget   tt       ss_cold  ff_hot
+                               (ff_hot)
+============================== ========= ======== ======== ======== ========
+input pair (M1, M2)            421       330      338      257      426
+fold sinks (M3, M4, R3, R4)    912       155      379      280      491
+NMOS cascodes (M5, M6)         127       60       105      87       125
+PMOS sources (M9, M10)         370       120      196      152      245
+PMOS cascodes (M7, M8)         72        40       44       32       56
+bias and tail                  255       90       122      80       170
+clamp, 4kT/Ron                 96        96       82       73       93
+packets, kT/C                  124       124      114      100      124
+VG copy, sampled on the plate  126       80       110      88       127
+rest of the channel            382       240      324      267      379
+total, with the VG copy        1191      499      679      526      845
+============================== ========= ======== ======== ======== ========
+
+The rest of the channel is mostly the residue follower into 1 pF (345 electrons at ff_hot)
+and the VG copy (150). Both lie outside this block, so the budget holds only if they fall to
+240 together, the VG copy's sampled term falls to 80, and C_VG falls by about a third. Three
+attempts on the amplifier alone, recorded in the design failures, left the row at 845
+electrons. The design that meets every other row is the one drawn.
 
 Feedback capacitor (stepic_feedback)
 ------------------------------------

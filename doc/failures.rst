@@ -70,3 +70,40 @@ The noise bench gives 757 to 1184 electrons per frame against 500. About 60 % co
 OTA's NMOS fold sinks (M3, M4), whose transconductance at 48 uA exceeds that of the input
 pair. This is not fixed yet. Less sink transconductance (longer devices or degeneration) must
 fit the 0.23 V fold headroom at ss_cold.
+
+Fold bias drifting with the corner
+----------------------------------
+
+With the sinks degenerated, the folds were first biased from a long diode-connected NMOS (L = 7
+um). The folds then sat at 0.34 V at ss_cold and 0.46 V at ff_hot, because the cascode's
+weak-inversion Vgs moves with temperature while the long diode's does not, and at ff_hot the
+NMOS cascode left saturation at OUT = 0.5 V (ota_swing, 27.6 dB). The fold bias is now a
+replica, a diode at the cascodes' current density on 54 um of res_high_po, which holds the
+folds at 0.33 to 0.36 V and tracks the sink resistors.
+
+Noise attempt 1: degenerated fold sinks
+---------------------------------------
+
+The sinks (8/0.5 um) got 3.3 kohm of res_high_po in their sources, the folded branches went
+from 16 to 11 uA and the tail from 48 to 64 uA, with the replica fold bias above. The noise
+bench gave 660 electrons at tt, 511 at ss_cold and 823 at ff_hot, against 961, 757 and 1184
+before. The lowest gain over the output window fell to 58.4 dB at ff_hot (ota_swing, limit 60),
+because the shorter sinks and the higher fold lowered the output resistance.
+
+Noise attempt 2: bias filter and larger sinks
+---------------------------------------------
+
+A 1 pF PMOS capacitor on BIASP and 12/0.75 um sinks were added to attempt 1. Noise was 651 at
+tt, 505 at ss_cold and 811 at ff_hot, but the larger sink gates slowed the mirror pole and the
+phase margin with 40 fF at OUT fell to 58.4 to 60.9 degrees (ota_loop, budget 65). Lengthening
+the input pair to 1 um, to raise the gain instead, raised the noise to 894 at ff_hot, because
+the pair's gate capacitance multiplies the amplifier noise.
+
+Noise attempt 3: less tail current
+----------------------------------
+
+The tail went back to 56 uA with 10/0.5 um sinks and the BIASP filter kept. Every block and
+channel row is met, with noise at 670 at tt, 519 at ss_cold and 836 at ff_hot (845 with the VG
+copy's sampled noise). The input pair alone gives 426 at ff_hot and the rest of the channel
+outside the amplifier about 430, so the limit of 500 is out of reach by changes to the
+amplifier alone. This design is kept and drawn.
