@@ -1,4 +1,4 @@
-* stepic avalanche surge at 100 nA: input voltage, recovery and the surge charge counted
+* stepic avalanche surge: input voltage, recovery and the surge charge counted
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
@@ -11,7 +11,9 @@ vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 rrst rst_src rst_pin 1k
 
 * detector with a 100 uA, 100 ns surge whose source can't lift DET above vdet
-idetector 0 det_src 100n
+* detector current, 100 nA unless a row asks for another
+.param idet=100n
+idetector 0 det_src {idet}
 vsurge_gate surge_gate 0 pwl(0 0 5030n 0 5031n 1 5131n 1 5132n 0)
 bsurge 0 det_src i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) / 0.1))
 vdetector det_src det_pin 0
