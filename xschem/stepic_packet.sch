@@ -58,14 +58,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L
 C {devices/lab_pin.sym} 0 930 0 1 {name=l25 lab=TOP}
 C {devices/lab_pin.sym} 0 990 0 1 {name=l26 lab=BOT}
 T {50.0 ff at typical, 42.8 ff at cap low} 120 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1120 0 0 {name=Cw1 m=1 value=1f}
-C {devices/lab_pin.sym} 0 1090 0 1 {name=l27 lab=TOP}
-C {devices/lab_pin.sym} 0 1150 0 1 {name=l28 lab=VSS}
-T {wire estimate} 120 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1280 0 0 {name=Cw2 m=1 value=2f}
-C {devices/lab_pin.sym} 0 1250 0 1 {name=l29 lab=BOT}
-C {devices/lab_pin.sym} 0 1310 0 1 {name=l30 lab=VSS}
-T {wire estimate} 120 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 310 0 0 {name=M7 L=0.35 W=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=ld14a lab=VCOPY}
 C {devices/lab_pin.sym} 1220 340 0 1 {name=ld14b lab=TOP}
