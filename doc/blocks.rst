@@ -83,12 +83,13 @@ supply current (uA)             1.7      1.4      2.6
 Five fixed-seed mismatch samples of comparator_offset at tt gave offsets from -3.9 to +4.6 mV
 (sigma 3.4 mV, against a 3 sigma budget of 30 mV).
 
-Packet subtractor (stepic_packet)
----------------------------------
+Packet subtractor (stepic_packet, stepic_phases, stepic_vgcopy)
+---------------------------------------------------------------
 
-The packet is one 50 fF cap_mim_m3_1 (4.85 x 4.85 um) with its top plate (TOP) on the VG
-side. A two-inverter delay line makes CLKD from CLK. The FIRE flop takes DEC and FIRE_EN
-together on the rising edge of CLKD, and both phases are timed from CLKD.
+The packet cell (stepic_packet) holds one 50 fF cap_mim_m3_1 (4.85 x 4.85 um) with its top
+plate (TOP, the capm terminal) on the VG side, and the seven switches that move its plates. The
+phase generator (stepic_phases) makes CLKD from CLK with a two-inverter delay line. Its FIRE flop
+takes DEC and FIRE_EN together on the rising edge of CLKD, and both phases are timed from CLKD.
 
 ============ ============================= =================================================
 Phase        When                          Switches
@@ -97,8 +98,21 @@ phase 2      CLKD high and FIRE            TOP on VG, BOT from VREFP to VREFN
 phase 1      CLKD low                      TOP on VCOPY, BOT on VREFP
 ============ ============================= =================================================
 
-Each plate has its own non-overlapping pair, and the bottom pair follows the top pair, so no
-plate floats while the other swings. The VG switch opens while BOT is still on VREFN.
+===== ============== ============ ====== ========= =====================================
+Name  Device         Between      Gate   W/L (um)  Reason
+===== ============== ============ ====== ========= =====================================
+M1    nfet_01v8_lvt  TOP, VCOPY   PH1    0.42/0.15 small, for low injection
+M7    pfet_01v8_lvt  TOP, VCOPY   PH1B   1.0/0.35  conducts with VG at 1.0 V after a surge
+M2    nfet_01v8_lvt  TOP, VG      PH2    0.42/0.15 small, for low injection
+M3    pfet_01v8_lvt  TOP, VG      PH2B   1.0/0.35  conducts with VG at 1.0 V
+M4    nfet_01v8_lvt  BOT, VREFP   PH1L   1.0/0.15  source follows the gate ramp
+M5    pfet_01v8_lvt  BOT, VREFP   PH1LB  2.0/0.35  settles BOT to VREFP at ss_cold
+M6    nfet_01v8      BOT, VREFN   PH2L   0.42/0.5  limits the swing current
+===== ============== ============ ====== ========= =====================================
+
+NMOS bodies are on VSS and PMOS bodies on VDD. Each plate has its own non-overlapping pair,
+and the bottom pair follows the top pair, so no plate floats while the other swings. The VG
+switch opens while BOT is still on VREFN.
 
 TOP is recharged to VCOPY, a copy of VG made by a PMOS-input follower (pfet_01v8_lvt pair,
 40 uA tail biased from the IBUF line) with 146 fF of MIM at its output. In normal operation
@@ -109,22 +123,84 @@ transmission gate, so it conducts with VCOPY up to 1.2 V.
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge (packet_charge, fC)   50.09    57.95    42.82    50 within 2 % at tt,
+packet charge (packet_charge, fC)   50.10    57.96    42.83    50 within 2 % at tt,
                                                                42 at ff_hot
-spread of fired packets (fC)        0.023    0.046    0.022    same every packet
+spread of fired packets (fC)        0.028    0.042    0.044    same every packet
 largest no-fire charge (fC)         0.005    0.002    0.007
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-packet at VG = 1.0 V (fC)           51.25    58.35    44.06    counted charge after surge
-VCOPY offset (mV)                   7.0      8.0      8.4
+charge injection into VG (fC)       -0.34    -0.77    -0.47    1
+packet at VG = 1.0 V (fC)           51.24    58.37    44.03    counted charge after surge
+VCOPY offset (mV)                   7.0      7.8      8.4
 CLKD after CLK (packet_timing, ns)  2.51     3.67     1.91     0.5 after the decision
 non-overlap, 1 to 2 (ns)            0.79     1.18     0.60     0.5 at ff_hot
 non-overlap, 2 to 1 (ns)            0.79     1.18     0.61     0.5 at ff_hot
 supply current (uA)                 64       61       67
 =================================== ======== ======== ======== ==========================
 
-VREFP is set once to 1.009 V so that the packet is 50 fC at tt. CLKD follows the comparator's
-decision by 1.95 ns at tt, 2.80 ns at ss_cold and 1.47 ns at ff_hot.
+The packet_charge rows come from the schematic without wire loads, which the drawn cell no
+longer carries. VREFP is set once to 1.009 V so that the packet is 50 fC at tt. CLKD follows the
+comparator's decision by 1.95 ns at tt, 2.80 ns at ss_cold and 1.47 ns at ff_hot.
+
+Packet layout
+~~~~~~~~~~~~~
+
+The packet cell is drawn by layout/stepic_packet.tcl, which places the PDK's device cells with
+magic::gencell and draws every wire and label itself. ``make layout`` writes
+build/layout/stepic_packet.gds and .mag. The device sizes are kept in one list at the top of the
+script, and the placement and wiring are computed from the placed cells, so a resized switch
+needs only that list changed. The cell is 7.75 x 22.10 um (171.2 um2, budget 800 um2).
+
+The plate sits in the middle, turned so that the metal4 strip of its bottom plate faces up. The
+top-plate switches are placed below it in two rows (M2 and M1, then M3 and M7 in one n-well),
+and the bottom-plate switches above it (M4 and M6, with M5 over M4). Each transistor has its own
+guard ring with the gate contact on one side only, and the rings of a row are joined in li.
+TOP runs up the plate's axis on metal1 between the two switch pairs and is stacked to metal4
+1.3 um below the plate, because capm.11 keeps other metal3 1.34 um away from the MIM. BOT runs
+down the same axis from the bottom-plate switches to the plate's metal3. Every phase line leaves
+its gate contact outwards to the nearer edge, so no clock or phase line crosses TOP or the
+plate. VDD and VSS are metal2 rails beside the plate.
+
+=================== ====================== ======
+Ports               Place                  Layer
+=================== ====================== ======
+VG, PH2, PH2B       west edge, below plate metal1
+VCOPY, PH1, PH1B    east edge, below plate metal1
+VREFP, PH1L, PH1LB  west edge, above plate metal1
+VREFN, PH2L         east edge, above plate metal1
+VDD                 west rail              metal2
+VSS                 east rail              metal2
+=================== ====================== ======
+
+``signoff run signoff/stepic_packet.toml`` finds no DRC error (the KLayout deck and Magic's full
+rules) and an LVS match (Magic and netgen), and its capacitance-only extraction holds 20.9 fF of
+wiring capacitance. The same run simulates packet_drawn, which is packet_charge with the
+extracted packet and with the phase generator, the VG copy and the follower as schematics.
+
+=============================================== ======== ======== ======== ===============
+Figure (packet_drawn, extracted)                tt       ss_cold  ff_hot   Budget
+=============================================== ======== ======== ======== ===============
+packet charge (fC)                              52.68    60.51    45.35    49 to 51 at tt,
+                                                                           42 at ff_hot
+spread of fired packets (fC)                    0.020    0.075    0.017    same every packet
+after a fired cycle less after a quiet one (fC) -0.011   0.075    0.002    0.1
+charge injection into VG (fC)                   -0.36    -0.89    -0.47    1
+largest no-fire charge (fC)                     0.004    0.030    0.011
+FIRE against charge moved, errors               0        0        0        0
+FIRE with FIRE_EN low                           0        0        0        0
+packet at VG = 1.0 V (fC)                       53.98    60.84    46.85
+=============================================== ======== ======== ======== ===============
+
+The packet at tt misses the 49 to 51 fC of packet_trim on the extracted cell. Magic's extraction
+with the PDK's rules puts 2.59 fF from TOP to BOT beside the MIM device, because it counts the
+metal4 contact plate over the bottom plate's metal3 as wiring overlap (84 aF/um2 over the plate,
+plus fringe). The capm between them is TOP itself, and the MIM model's area and perimeter terms
+already hold that capacitance, so it is counted twice and adds 2.6 fC to the packet. A lone
+4.85 um plate extracted by Magic in the same way gives 2.47 fF, and an 8 um plate 6.23 fF.
+With that one capacitor taken
+out of the extracted netlist, signoff's own tt and ff_hot decks of packet_drawn, run by hand in
+ngspice, give 50.11 fC at tt and 42.85 fC at ff_hot, against 50.10 and 42.83 fC on the
+schematic.
 
 Residue follower (stepic_buffer)
 --------------------------------

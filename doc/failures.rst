@@ -70,3 +70,25 @@ The noise bench gives 757 to 1184 electrons per frame against 500. About 60 % co
 OTA's NMOS fold sinks (M3, M4), whose transconductance at 48 uA exceeds that of the input
 pair. This is not fixed yet. Less sink transconductance (longer devices or degeneration) must
 fit the 0.23 V fold headroom at ss_cold.
+
+First DRC of the drawn packet
+-----------------------------
+
+The first packet layout failed capm.11 and capm.2b, because TOP's metal3 landing under the
+plate sat 0.4 um from the bottom plate where 1.34 um from the MIM is needed. The stack now sits
+1.3 um below the plate. The unused second gate contact of each switch was below the metal1
+minimum area (met1.6), so each device is placed with its gate contact on one side only. With one
+contact the PDK's cell moves the diffusion off the ring's centre, and source and drain bars
+drawn at the ring's centre came within 0.085 um of the gate pad (met1.2), so the script now
+reads every terminal from the placed cell before it draws a wire.
+
+Packet over its limit on the extracted layout
+---------------------------------------------
+
+The extracted packet gave 52.68 fC at tt against 49 to 51 (packet_drawn, signoff run of
+signoff/stepic_packet.toml), where the schematic gives 50.10. Magic's extraction with the PDK's
+rules adds 2.59 fF from TOP to BOT, counting the metal4 contact plate over the bottom plate's
+metal3 as wiring although the capm plate between them is TOP and the MIM model already holds
+that capacitance. The same decks with that one capacitor removed give 50.11 fC at tt and
+42.85 fC at ff_hot. The layout is unchanged, and packet_trim stays missed in the packet's own
+configuration until the extraction leaves the MIM's own capacitance out.
