@@ -23,6 +23,8 @@ set well 0.265
 # capm.11 keeps other metal3 1.34 um from the MIM, so the TOP stack sits this far below it
 set mim_gap 1.3
 
+# start from nothing, so that a failed run leaves no stale views
+file delete -force stepic_packet.mag stepic_packet.gds
 load stepic_packet
 cellname delete (UNNAMED)
 box 0um 0um 1um 1um
@@ -159,7 +161,7 @@ select cell C1
 rotate 270
 select top cell
 expand
-lassign [probe metal3 -90 -30 -30 30] px1 py1 px2 py2
+lassign [probe metal3 -100 -100 100 100] px1 py1 px2 py2
 select cell C1
 box [um $px1] [um $py1] [um $px1] [um $py1]
 move to [um [expr {-($px2 - $px1) / 2.0}]] [um $y_plate]
