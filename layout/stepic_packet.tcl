@@ -11,12 +11,14 @@ set mos {
 set plate_w 4.85
 set plate_l 4.85
 
-# spacing in um
+# spacing and wire widths in um
 set ring_gap 0.4
 set row_gap 0.3
 set plate_gap 0.4
 set wire 0.3
 set bar 0.26
+
+# guard ring half width and well overhang of the PDK's device cells
 set tap 0.085
 set well 0.265
 
@@ -130,7 +132,7 @@ proc pair_x {left right} {
     return [list [expr {-$offset - [half_width $left]}] [expr {$offset + [half_width $right]}]]
 }
 
-# devices, first apart from each other
+# devices, first apart from each other, because Magic refuses an identical cell on the same spot
 set spot 0
 foreach {name params} $mos {
     lassign $params model width length side
@@ -190,6 +192,7 @@ foreach {name params} $mos {
     set x [expr {($x1 + $x2) / 2.0}]
     set y_low [expr {$y1 + 0.1}]
     set y_high [expr {$y2 - 0.1}]
+    # a short gate's pad reaches 0.145 um either side of the gate centre
     set clear [expr {max(0.16, $length / 2.0 + 0.01)}]
     dict set terminal $name left [probe metal1 [expr {$x1 + 0.1}] $y_low [expr {$x - $clear}] $y_high]
     dict set terminal $name right [probe metal1 [expr {$x + $clear}] $y_low [expr {$x2 - 0.1}] $y_high]
