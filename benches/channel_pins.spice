@@ -1,7 +1,7 @@
 * stepic bench: supplies, references and output loads at the channel pins
 
 * VREFP is set once so that the packet is 50 fC at tt
-.param vrefp = 1.009
+.param vrefp = 1.0
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd_pin 1

@@ -1,5 +1,5 @@
 * stepic packet subtractor: charge per cycle, fire flag and fire enable
-.param refp=1.009
+.param refp=1.0
 
 xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
 xvgcopy vg vcopy vcopy ibuf vdd 0 stepic_vgcopy

@@ -13,7 +13,7 @@ cbias_res bias_res 0 1p
 vsup sup 0 {vdd}
 rsup sup vdd 1
 vvg vg 0 0.55
-vrp rp 0 1.009
+vrp rp 0 1.0
 rrp rp vrefp 100
 vrn rn 0 0
 rrn rn vrefn 100

@@ -13,7 +13,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 vvg vg_src 0 0.55
 rvg vg_src vg 100
-vrp rp 0 1.009
+vrp rp 0 1.0
 rrp rp vrefp 100
 
 * loop break between the output and the sensing gate
