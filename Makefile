@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout sim test pytest signoff clean
+.PHONY: all netlists layout sim crossed test pytest signoff clean
 
 all: netlists layout
 
@@ -38,6 +38,14 @@ pictures: layout
 
 sim: netlists
 	signoff sim signoff/stepic.toml transfer --corner tt
+
+# every block bench at every crossing corner, outside CI; the logs are the record
+CROSSED_BENCHES := clamp buffer feedback ota_loop ota_swing vgcopy packet_charge packet_timing comparator_decision
+
+crossed: netlists layout
+	@mkdir -p build/crossed
+	printf '%s\n' $(CROSSED_BENCHES) | xargs -I{} sh -c \
+	  'signoff sim signoff/stepic_crossed.toml {} --samples 0 >build/crossed/{}.log 2>&1'
 
 pytest:
 	$(PYTHON) -m pytest -q tests

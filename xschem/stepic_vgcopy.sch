@@ -30,13 +30,13 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=CTAIL}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=PBIAS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {10 uA tail, twice m2, leaves the pair its headroom with vg at 1.0 v and 1.62 v} 720 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M4 L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M4 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l13 lab=CTAIL}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l14 lab=MIRA}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l15 lab=VSENSE}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l16 lab=CTAIL}
 T {lvt, well on the tail, follows vg up to 1.0 v at 1.62 v} 720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=M5 L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=M5 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l17 lab=CTAIL}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l18 lab=X}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l19 lab=VG}
