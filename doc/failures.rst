@@ -116,9 +116,6 @@ copy's sampled noise). The input pair alone gives 426 at ff_hot and the rest of 
 outside the amplifier about 430, so the limit of 500 is out of reach by changes to the
 amplifier alone. This design is kept and drawn.
 
-pair. This is not fixed yet. Less sink transconductance (longer devices or degeneration) must
-fit the 0.23 V fold headroom at ss_cold.
-
 First DRC of the drawn packet
 -----------------------------
 
@@ -133,8 +130,8 @@ reads every terminal from the placed cell before it draws a wire.
 Packet over its limit on the extracted layout
 ---------------------------------------------
 
-The extracted packet gave 52.68 fC at tt against 49 to 51 (packet_drawn, signoff run of
-signoff/stepic_packet.toml), where the schematic gives 50.10. Magic's extraction with the PDK's
+The extracted packet gave 52.68 fC at tt against 49 to 51 (packet_charge bench in the
+signoff run of the packet's own configuration), where the schematic gives 50.10. Magic's extraction with the PDK's
 rules adds 2.59 fF from TOP to BOT, counting the metal4 contact plate over the bottom plate's
 metal3 as wiring although the capm plate between them is TOP and the MIM model already holds
 that capacitance. The same decks with that one capacitor removed give 50.11 fC at tt and
