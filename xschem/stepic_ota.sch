@@ -139,23 +139,3 @@ C {devices/lab_pin.sym} 970 -80 0 1 {name=l83 lab=SINKN}
 C {devices/lab_pin.sym} 970 -20 0 1 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 950 -50 0 1 {name=l85 lab=VSS}
 T {matches r3} 1015 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 -650 0 0 {name=Cw1 m=1 value=5f}
-C {devices/lab_pin.sym} 1250 -680 0 1 {name=l86 lab=VG}
-C {devices/lab_pin.sym} 1250 -620 0 1 {name=l87 lab=VSS}
-T {wire estimate} 1210 -605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 -650 0 0 {name=Cw2 m=1 value=5f}
-C {devices/lab_pin.sym} 1400 -680 0 1 {name=l88 lab=OUT}
-C {devices/lab_pin.sym} 1400 -620 0 1 {name=l89 lab=VSS}
-T {wire estimate} 1360 -605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 -300 0 0 {name=Cw3 m=1 value=2f}
-C {devices/lab_pin.sym} 1250 -330 0 1 {name=l90 lab=FOLDN}
-C {devices/lab_pin.sym} 1250 -270 0 1 {name=l91 lab=VSS}
-T {wire estimate} 1210 -255 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 -300 0 0 {name=Cw4 m=1 value=2f}
-C {devices/lab_pin.sym} 1400 -330 0 1 {name=l92 lab=FOLDP}
-C {devices/lab_pin.sym} 1400 -270 0 1 {name=l93 lab=VSS}
-T {wire estimate} 1360 -255 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1550 -300 0 0 {name=Cw5 m=1 value=3f}
-C {devices/lab_pin.sym} 1550 -330 0 1 {name=l94 lab=MIRROR}
-C {devices/lab_pin.sym} 1550 -270 0 1 {name=l95 lab=VSS}
-T {wire estimate} 1510 -255 0 0 0.2 0.2 {}
