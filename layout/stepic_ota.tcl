@@ -9,8 +9,9 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# device geometry, from the kit's generator with guard 0
-#   x, y: lower left corner of the cell; side: gate contacts on top or bottom
+# kit device cell with its lower left corner at x, y and its gate contacts on
+# side (top or bottom). The offsets in the procs below follow the generator's
+# cells with guard 0 and must be checked when the kit changes.
 proc device {name type x y w l nf side} {
     global devices
     box [um $x] [um $y] [um $x] [um $y]
@@ -145,12 +146,19 @@ proc resistor {name type x y l} {
     dict set resistors $name [list [expr {$x + $width / 2.0}] $y [expr {$y + $height}]]
 }
 
-# resistor head on metal1: bottom or top end, returned as centre x and y
+# centre of a resistor's bottom or top head
 proc head {name end} {
     global resistors
     lassign [dict get $resistors $name] cx bottom top
     if {$end eq "bottom"} {return [list $cx [expr {$bottom + 1.0}]]}
     return [list $cx [expr {$top - 1.0}]]
+}
+
+# metal1 between the heads of two resistors at height y
+proc link {first first_end second second_end y} {
+    set a [lindex [head $first $first_end] 0]
+    set b [lindex [head $second $second_end] 0]
+    paint_box m1 [expr {$a - 0.125}] [expr {$y - 0.2}] [expr {$b + 0.125}] [expr {$y + 0.2}]
 }
 
 # tap row of length x1 to x2 centred on y: diffusion, contacts, li and metal1
@@ -223,7 +231,7 @@ foreach k {0 2 4 6 8} {
 }
 set rail_left [column xdummy_a_left 1]
 set rail_right [column xdummy_a_right 0]
-foreach y {13.5 25.5} row {a b} {
+foreach y {13.8 18.8} row {a b} {
     column_strap $y [list xm12_$row 0 xm12_$row 2 xm12_$row 4 xm12_$row 6 xm12_$row 8]
     hstrap $rail_left $rail_right $y
     via1 $rail_left $y
@@ -232,17 +240,17 @@ foreach y {13.5 25.5} row {a b} {
 
 # pair drains; row b's straps run on to the folded cascode
 set foldn_x 15.5
-set foldp_x 16.4
-column_strap 9.0 {xm12_a 1 xm12_a 7} "" [expr {$foldn_x + 0.2}]
-column_strap 8.0 {xm12_a 3 xm12_a 5} "" [expr {$foldp_x + 0.2}]
-column_strap 18.0 {xm12_b 3 xm12_b 5} "" [expr {$foldn_x + 0.2}]
-column_strap 19.0 {xm12_b 1 xm12_b 7} "" [expr {$foldp_x + 0.2}]
-via2 $foldn_x 9.0
-via2 $foldn_x 18.0
-vstrap $foldn_x 9.0 18.0
-via2 $foldp_x 8.0
-via2 $foldp_x 19.0
-vstrap $foldp_x 8.0 19.0
+set foldp_x 16.7
+column_strap 10.5 {xm12_a 1 xm12_a 7} "" [expr {$foldn_x + 0.2}]
+column_strap 7.5 {xm12_a 3 xm12_a 5} "" [expr {$foldp_x + 0.2}]
+column_strap 21.8 {xm12_b 3 xm12_b 5} "" [expr {$foldn_x + 0.2}]
+column_strap 24.3 {xm12_b 1 xm12_b 7} "" [expr {$foldp_x + 0.2}]
+via2 $foldn_x 10.5
+via2 $foldn_x 21.8
+vstrap $foldn_x 10.5 21.8
+via2 $foldp_x 7.5
+via2 $foldp_x 24.3
+vstrap $foldp_x 7.5 24.3
 
 # pair gates: each row's middle four fingers and outer pairs strapped apart,
 # then joined on metal2 above the row and on metal3 at the left edge
@@ -293,14 +301,9 @@ foreach quarter {xrb_a xrb_b xrb_c xrb_d} {
     set x [expr {$x + 2.0}]
 }
 device xmb5 nfet_01v8 24.7 5.5 9 1 1 top
-resistor xr3 res_high_po_0p69 28.3 5.5 6
-resistor xr4 res_high_po_0p69 30.3 5.5 6
+resistor xr3 res_high_po_0p69 28.3 10.0 6
+resistor xr4 res_high_po_0p69 30.3 10.0 6
 
-proc link {first first_end second second_end y} {
-    set a [lindex [head $first $first_end] 0]
-    set b [lindex [head $second $second_end] 0]
-    paint_box m1 [expr {$a - 0.125}] [expr {$y - 0.2}] [expr {$b + 0.125}] [expr {$y + 0.2}]
-}
 lassign [head xrb_a top] x top_y
 lassign [head xrb_a bottom] x bottom_y
 link xrb_a top xrb_b top $top_y
@@ -314,8 +317,7 @@ diode xmb5 1
 foreach resistor {xr3 xr4} {
     lassign [head $resistor bottom] x y
     paint_box m1 [expr {$x - 0.25}] $mid_tap [expr {$x + 0.25}] $y
-    lassign [head $resistor top] x y
-    set sink_$resistor [list $x $y]
+    dict set sink_heads $resistor [head $resistor top]
 }
 
 # PMOS bias row under the VDD taps: BIASP capacitor and diodes
@@ -345,33 +347,29 @@ via1 14.0 $tail_biasp
 # NMOS cascodes, ABAB, gates at the bottom on BIASNC
 set x 34.2
 foreach unit {xm5_a xm6_a xm5_b xm6_b} {
-    device $unit nfet_01v8 $x 16.4 6 1 2 bottom
+    device $unit nfet_01v8 $x 20.86 6 1 2 bottom
     set x [expr {$x + 3.27}]
 }
 set biasnc_y [gate_strap xm5_a 0 0 [expr {[column xmb5 1] - 0.2}] [expr {[finger xm6_b 1] + 0.48}]]
 paint_box m1 [expr {[column xmb5 1] - 0.2}] 14.9 [expr {[column xmb5 1] + 0.2}] $biasnc_y
-column_strap 22.0 {xm6_a 1 xm6_b 1} "" $width
-column_strap 21.0 {xm5_a 1 xm5_b 1}
-column_strap 19.0 {xm5_a 0 xm5_a 2 xm5_b 0 xm5_b 2} [expr {$foldp_x - 0.2}]
-column_strap 18.0 {xm6_a 0 xm6_a 2 xm6_b 0 xm6_b 2} [expr {$foldn_x - 0.2}]
+column_strap 26.5 {xm5_a 1 xm5_b 1} 35.1
+column_strap 24.3 {xm5_a 0 xm5_a 2 xm5_b 0 xm5_b 2} [expr {$foldp_x - 0.2}]
+column_strap 21.8 {xm6_a 0 xm6_a 2 xm6_b 0 xm6_b 2} [expr {$foldn_x - 0.2}]
 
 # fold sinks, ABAB, gates on top on MIRROR, sources to the sink resistors
 set x 34.2
 foreach unit {xm3_a xm4_a xm3_b xm4_b} {
-    device $unit nfet_01v8 $x 10.35 5 0.5 1 top
+    device $unit nfet_01v8 $x 14.85 5 0.5 1 top
     set x [expr {$x + 1.6}]
 }
 set mirror_y [gate_strap xm3_a 0 0 "" [expr {[finger xm4_b 0] + 0.23}]]
-lassign $sink_xr3 x y
-column_strap 14.7 {xm3_a 0 xm3_b 0} [expr {$x - 0.16}]
-via1 $x 14.7
-paint_box m1 [expr {$x - 0.25}] 14.5 [expr {$x + 0.25}] $y
-lassign $sink_xr4 x y
-column_strap 13.9 {xm4_a 0 xm4_b 0} [expr {$x - 0.16}]
-via1 $x 13.9
-paint_box m1 [expr {$x - 0.25}] 13.7 [expr {$x + 0.25}] $y
-column_strap 12.0 {xm3_a 1 xm3_b 1}
-column_strap 11.1 {xm4_a 1 xm4_b 1}
+foreach resistor {xr3 xr4} sink {{xm3_a 0 xm3_b 0} {xm4_a 0 xm4_b 0}} y {19.2 18.4} {
+    set x [lindex [dict get $sink_heads $resistor] 0]
+    column_strap $y $sink [expr {$x - 0.16}]
+    via1 $x $y
+}
+column_strap 17.0 {xm3_a 1 xm3_b 1}
+column_strap 15.5 {xm4_a 1 xm4_b 1}
 
 # PMOS sources, ABAB, gates at the bottom on BIASP, sources up to the taps
 set x 34.2
@@ -383,47 +381,50 @@ foreach unit {xm9_a xm10_a xm9_b xm10_b} {
 column_strap 39.0 {xm9_a 1 xm9_b 1}
 column_strap 40.0 {xm10_a 1 xm10_b 1}
 
-# PMOS cascodes, ABAB, gates on top on BIASPC
-set x 34.6
+# PMOS cascodes, ABAB, gates on top on BIASPC, drains in the middle
+set x 34.0
 foreach unit {xm7_a xm8_a xm7_b xm8_b} {
-    device $unit pfet_01v8_lvt $x 26.2 10 1 1 top
-    set x [expr {$x + 2.34}]
+    device $unit pfet_01v8_lvt $x 31.25 5 1 2 top
+    set x [expr {$x + 3.27}]
 }
-set biaspc_y [gate_strap xm7_a 0 0 32.7 [expr {[finger xm8_b 0] + 0.48}]]
-column_strap 35.0 {xm7_a 0 xm7_b 0}
-column_strap 34.0 {xm8_a 0 xm8_b 0}
-column_strap 29.0 {xm7_a 1 xm7_b 1}
-column_strap 27.2 {xm8_a 1 xm8_b 1}
+set biaspc_y [gate_strap xm7_a 0 0 32.7 [expr {[finger xm8_b 1] + 0.48}]]
+column_strap 35.8 {xm7_a 0 xm7_a 2 xm7_b 0 xm7_b 2}
+column_strap 35.0 {xm8_a 0 xm8_a 2 xm8_b 0 xm8_b 2}
+column_strap 33.0 {xm7_a 1 xm7_b 1} 35.1
+
+# OUT stays in the gap between the cascodes and crosses no gate: the drain
+# columns are carried out of the diffusion to a strap on each side of the taps
+set out_top 31.0
+set out_bottom 27.8
+foreach unit {xm8_a xm8_b} {
+    column_to $unit 1 $out_top
+}
+foreach unit {xm6_a xm6_b} {
+    column_to $unit 1 $out_bottom
+}
+column_strap $out_top {xm8_a 1 xm8_b 1} "" 47.0
+column_strap $out_bottom {xm6_a 1 xm6_b 1} "" $width
+paint_box m2 46.6 $out_bottom 47.0 $out_top
 
 # wells and taps of the PMOS rows
 paint_box nwell 0.0 31.2 $width $height
-paint_box nwell 33.4 25.0 $width 31.2
+paint_box nwell 33.4 29.6 $width 31.2
 tap n 0.4 [expr {$width - 0.4}] $vdd_tap
-tap n 34.0 [expr {$width - 0.4}] 25.6
-tap p 33.8 [expr {$width - 0.4}] 23.6
-paint_box m1 47.2 25.6 47.6 $vdd_tap
-paint_box m1 47.2 $mid_tap 47.6 23.6
+tap n 34.0 [expr {$width - 0.4}] 30.1
+tap p 33.8 [expr {$width - 0.4}] 28.6
+paint_box m1 47.2 30.1 47.6 $vdd_tap
+paint_box m1 47.2 $mid_tap 47.6 28.6
 
 # folded cascode joins on metal3
-vstrap 35.4 12.0 19.0
-via2 35.4 12.0
-via2 35.4 19.0
-vstrap 39.5 11.1 18.0
-via2 39.5 11.1
-via2 39.5 18.0
-vstrap 37.0 $mirror_y 29.0
-stack 37.0 $mirror_y
-via2 37.0 21.0
-via2 37.0 29.0
-vstrap 43.0 22.0 27.2
-via2 43.0 22.0
-via2 43.0 27.2
-vstrap 38.0 35.0 39.0
-via2 38.0 35.0
-via2 38.0 39.0
-vstrap 41.0 34.0 40.0
-via2 41.0 34.0
-via2 41.0 40.0
+foreach {x low high} {36.3 17.0 24.3 39.5 15.5 21.8 38.0 35.8 39.0 41.0 35.0 40.0} {
+    vstrap $x $low $high
+    via2 $x $low
+    via2 $x $high
+}
+vstrap 35.3 $mirror_y 33.0
+stack 35.3 $mirror_y
+via2 35.3 26.5
+via2 35.3 33.0
 
 # BIASPC from its mirror to its diode and the cascode gates
 vstrap $biaspc_x 2.4 $biaspc_y
@@ -440,9 +441,9 @@ hstrap $biasnc_x [expr {[column xmp2 1] + 0.16}] 40.0
 via1 [column xmp2 1] 40.0
 
 # ports, in the schematic's order
-pin VG m3 [expr {$vg_x - 0.2}] 20.0 [expr {$vg_x + 0.2}] 24.0 1
-pin VCM m3 [expr {$vcm_x - 0.2}] 20.0 [expr {$vcm_x + 0.2}] 24.0 2
-pin OUT m2 [expr {$width - 0.8}] 21.8 $width 22.2 3
+pin VG m3 [expr {$vg_x - 0.2}] 24.5 [expr {$vg_x + 0.2}] 27.5 1
+pin VCM m3 [expr {$vcm_x - 0.2}] 17.5 [expr {$vcm_x + 0.2}] 20.5 2
+pin OUT m2 [expr {$width - 0.8}] [expr {$out_bottom - 0.2}] $width [expr {$out_bottom + 0.2}] 3
 pin IBIAS m1 0.4 [expr {$ibias_y - 0.2}] 1.2 [expr {$ibias_y + 0.2}] 4
 pin VDD m1 0.4 [expr {$vdd_tap - 0.16}] 2.0 [expr {$vdd_tap + 0.16}] 5
 pin VSS m1 0.4 [expr {$vss_tap - 0.16}] 2.0 [expr {$vss_tap + 0.16}] 6
