@@ -156,6 +156,74 @@ and the VG copy (150). Both lie outside this block, so the budget holds only if 
 attempts on the amplifier alone, recorded in the design failures, left the row at 845
 electrons. The design that meets every other row is the one drawn.
 
+Layout
+~~~~~~
+
+The amplifier is drawn by the Magic script layout/stepic_ota.tcl, which places the PDK's device
+cells and draws every strap, label and port itself. The cell has three columns. The input pair
+and its tail source sit on the left, the bias devices and resistors in the middle, and the
+folded cascode on the right, with the PMOS sources and cascodes at the top and the NMOS cascodes
+and fold sinks below them. Every unit of a matched pair is placed in the same orientation, and
+every diffusion lies within 15 um of a tap of its well or of the substrate.
+
+======================== ======================================================================
+Item                     Layout
+======================== ======================================================================
+input pair (M1, M2)      two rows of eight 9/0.75 um fingers, ABBA in the lower row and BAAB in
+                         the upper one, so that both devices share one centroid; one dummy
+                         finger at each end of each row
+pair well                on TAIL, with a TAIL tap row below and above the pair; the dummies'
+                         gates, sources and drains are tied to TAIL and form metal1 rails from
+                         tap to tap
+tail (M11)               four 11/2 um fingers above the pair, drains straight down to the upper
+                         TAIL tap, gates strapped under the VDD taps
+PMOS sources (M9, M10)   ABAB, one 5/2 um finger each, sources up to the VDD taps
+PMOS cascodes (M7, M8)   ABAB, two 5/1 um fingers each, with MIRROR and OUT on the middle
+                         column
+NMOS cascodes (M5, M6)   ABAB, two 6/1 um fingers each, with MIRROR and OUT on the middle
+                         column
+fold sinks (M3, M4)      ABAB, one 5/0.5 um finger each
+resistors                R3 and R4 side by side; RB as four 13.5 um quarters in series beside
+                         the replica MB5
+bias                     MB1, MB3 and MB6 in one row on a common IBIAS gate strap; MC1, MP1,
+                         MP2 and MP3 under the VDD taps
+cell                     48.0 x 44.4 um, 2130 um2 (budget 4000 um2)
+======================== ======================================================================
+
+VG and VCM enter on metal3 at the left edge and reach the pair's gate straps on metal2 just
+above each row. No part of VG comes within 10 um of a bias line. The cascodes' drain columns
+on OUT are carried out of their diffusions into the gap between the two cascode rows, where two
+short metal2 straps, one on each side of the tap rows, join them without crossing a gate. OUT
+leaves at the right edge, and its straps stay at least 5 um from any bias line. BIASP, BIASPC
+and BIASNC rise on metal3 through the middle column, which the folding nodes cross on metal2.
+
+.. figure:: stepic_ota_layout.png
+
+   Generated from build/layout/stepic_ota.gds by doc/plots/layout_png.py (``make pictures``).
+
+The drawn amplifier is signed off on its own by ``signoff run signoff/stepic_ota.toml``, with
+zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match (22 devices after
+parallel fingers are merged and the four shorted dummies dropped, six ports) and 284.1 fF of
+extracted wiring capacitance (capacitance only). Most of it lies on the supplies and the TAIL
+well. Each folding node carries about 28 fF, MIRROR 13 fF, VG 16 fF and OUT 8 fF, against the
+2 to 5 fF that the schematic estimated before it was drawn. The first table of this section
+was made with those estimates, which the schematic has since dropped.
+
+The figures below come from the extracted layout, from that ``signoff run`` (bench ota_margin,
+with the integrator's full load), against 77.3, 77.1 and 77.3 degrees on the schematic.
+
+===================================== ======== ======== ======== ========
+Figure (ota_margin, extracted)        tt       ss_cold  ff_hot   Budget
+===================================== ======== ======== ======== ========
+phase margin, full load (deg)         75.1     74.7     75.3     65
+loop unity gain, full load (MHz)      46.4     55.0     41.0     40
+===================================== ======== ======== ======== ========
+
+With 40 fF at OUT alone the extracted amplifier falls below the 65 degree design budget at tt
+and ss_cold (see Design failures, Light-load phase margin of the drawn amplifier). The
+ota_swing bench reads each device's saturation margin by its schematic name, which the
+extracted netlist does not keep, so it runs on the schematic only.
+
 Feedback capacitor (stepic_feedback)
 ------------------------------------
 

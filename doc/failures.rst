@@ -115,3 +115,34 @@ channel row is met, with noise at 670 at tt, 519 at ss_cold and 836 at ff_hot (8
 copy's sampled noise). The input pair alone gives 426 at ff_hot and the rest of the channel
 outside the amplifier about 430, so the limit of 500 is out of reach by changes to the
 amplifier alone. This design is kept and drawn.
+
+Pair rows beyond the latch-up tap distance
+------------------------------------------
+
+The amplifier's placement before wiring had one TAIL tap row, under the lower pair row, so the
+upper row lay up to 22 um from an n-tap. Magic's full rules, which the sign-off DRC runs,
+reported 13 LU.3 errors (at most 15 um). The drawn layout has a TAIL tap row below and above the
+pair, a VDD tap row under the PMOS cascodes and a substrate tap row above the NMOS cascodes, and
+its DRC is clean.
+
+Light-load unity gain of the first drawn amplifier
+--------------------------------------------------
+
+The first wired layout gave 68.9 MHz of loop unity gain with 40 fF at OUT at ff_hot (ota_loop
+bench run by ``signoff sim`` with the amplifier's layout key set), against the 70 MHz budget.
+The single-finger PMOS cascodes doubled the drain junction on OUT and MIRROR, and the OUT straps
+crossed the cascode gates. The cascodes are now two-finger units with the drain in the middle,
+and OUT runs outside the diffusions, which gives 82.7, 101.4 and 70.9 MHz at tt, ss_cold and
+ff_hot.
+
+Light-load phase margin of the drawn amplifier
+----------------------------------------------
+
+On the extracted layout the loop phase margin with 40 fF at OUT is 64.3, 62.8 and 65.3 degrees
+at tt, ss_cold and ff_hot (ota_loop bench run by ``signoff sim`` with the amplifier's layout key
+set), against 67.5, 66.6 and 68.1 on the schematic and the design budget of 65. Each folding
+node carries about 28 fF and MIRROR 13 fF, mostly the fingers' own contact columns and the
+straps across the interdigitated rows, and removing those capacitances from the extracted
+netlist restores about 3 and 2 degrees at ss_cold. Spreading the two folding lines by 2 um gained
+0.3 degrees. The block's own row, at full load, holds at 74.7 degrees or more, and the light-load
+margin is left to the amplifier's design.
