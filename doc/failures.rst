@@ -137,3 +137,34 @@ metal3 as wiring although the capm plate between them is TOP and the MIM model a
 that capacitance. The same decks with that one capacitor removed give 50.11 fC at tt and
 42.85 fC at ff_hot. The layout is unchanged, and packet_trim stays missed in the packet's own
 configuration until the extraction leaves the MIM's own capacitance out.
+
+Pair rows beyond the latch-up tap distance
+------------------------------------------
+
+The amplifier's placement before wiring had one TAIL tap row, under the lower pair row, so the
+upper row lay up to 22 um from an n-tap. Magic's full rules, which the sign-off DRC runs,
+reported 13 LU.3 errors (at most 15 um). The drawn layout has a TAIL tap row below and above the
+pair, a VDD tap row under the PMOS cascodes and a substrate tap row above the NMOS cascodes, and
+its DRC is clean.
+
+Light-load unity gain of the first drawn amplifier
+--------------------------------------------------
+
+The first wired layout gave 68.9 MHz of loop unity gain with 40 fF at OUT at ff_hot (ota_loop
+bench run by ``signoff sim`` with the amplifier's layout key set), against the 70 MHz budget.
+The single-finger PMOS cascodes doubled the drain junction on OUT and MIRROR, and the OUT straps
+crossed the cascode gates. The cascodes are now two-finger units with the drain in the middle,
+and OUT runs outside the diffusions, which gives 82.7, 101.4 and 70.9 MHz at tt, ss_cold and
+ff_hot.
+
+Light-load phase margin of the drawn amplifier
+----------------------------------------------
+
+On the extracted layout the loop phase margin with 40 fF at OUT is 64.3, 62.8 and 65.3 degrees
+at tt, ss_cold and ff_hot (ota_loop bench run by ``signoff sim`` with the amplifier's layout key
+set), against 67.5, 66.6 and 68.1 on the schematic and the design budget of 65. Each folding
+node carries about 28 fF and MIRROR 13 fF, mostly the fingers' own contact columns and the
+straps across the interdigitated rows, and removing those capacitances from the extracted
+netlist restores about 3 and 2 degrees at ss_cold. Spreading the two folding lines by 2 um gained
+0.3 degrees. The block's own row, at full load, holds at 74.7 degrees or more, and the light-load
+margin is left to the amplifier's design.
