@@ -30,16 +30,16 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l10 lab=CTAIL}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=PBIAS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {10 uA tail, twice m2, leaves the pair its headroom with vg at 1.0 v and 1.62 v} 720 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M4 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M4 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l13 lab=CTAIL}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l14 lab=MIRA}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l15 lab=VSENSE}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l16 lab=CTAIL}
 T {lvt, well on the tail, follows vg up to 1.0 v at 1.62 v} 720 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=M5 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 320 0 0 {name=M5 L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l17 lab=CTAIL}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l18 lab=X}
-C {devices/lab_pin.sym} 580 320 0 0 {name=l19 lab=VG}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l19 lab=VGF}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l20 lab=CTAIL}
 T {matches m4, small gate on vg; the output stage inverts, so vg drives this side} 720 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -54,30 +54,39 @@ C {devices/lab_pin.sym} 620 670 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l27 lab=MIRA}
 C {devices/lab_pin.sym} 620 640 0 1 {name=l28 lab=VSS}
 T {matches m6} 720 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=R2 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 770 0 0 {name=l29 lab=VG}
+C {devices/lab_pin.sym} 600 830 0 0 {name=l30 lab=VGF}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l31 lab=VSS}
+T {20 kohm with c3 keeps the pair's kick off vg} 720 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 960 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 930 0 0 {name=l32 lab=VGF}
+C {devices/lab_pin.sym} 600 990 0 0 {name=l33 lab=VSS}
+T {50 ff, 1 ns with r2, far faster than vg moves} 720 950 0 0 0.2 0.2 {}
 T {output stage} 1020 -75 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l29 lab=VCOPY}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l31 lab=X}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l34 lab=VCOPY}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l36 lab=X}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l37 lab=VSS}
 T {six times m7 at six times its current, so x sits at the diode voltage and the copy has no built-in offset} 1320 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=2 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 1220 190 0 1 {name=l34 lab=VCOPY}
-C {devices/lab_pin.sym} 1180 160 0 0 {name=l35 lab=PBIAS}
-C {devices/lab_pin.sym} 1220 160 0 1 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 1220 190 0 1 {name=l39 lab=VCOPY}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l40 lab=PBIAS}
+C {devices/lab_pin.sym} 1220 160 0 1 {name=l41 lab=VDD}
 T {30 uA load, six times m2, l 2 so its current holds as vcopy moves} 1320 150 0 0 0.2 0.2 {}
 T {compensation and load} 1620 -75 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R1 L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l37 lab=X}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l38 lab=XZ}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l42 lab=X}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l43 lab=XZ}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l44 lab=VSS}
 T {about 6 kohm, above 1/gm of m8, puts the miller zero in the left half plane} 1920 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 130 0 0 {name=l40 lab=XZ}
-C {devices/lab_pin.sym} 1800 190 0 0 {name=l41 lab=VCOPY}
-T {200 ff miller capacitor sets the unity gain near 50 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=8.7 L=8.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=XZ}
+C {devices/lab_pin.sym} 1800 190 0 0 {name=l46 lab=VCOPY}
+T {150 ff miller capacitor sets the loop unity gain near 50 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 290 0 0 {name=l42 lab=VCOPY}
-C {devices/lab_pin.sym} 1800 350 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1800 290 0 0 {name=l47 lab=VCOPY}
+C {devices/lab_pin.sym} 1800 350 0 0 {name=l48 lab=VSS}
 T {50 ff holds vcopy through the switch edges} 1920 310 0 0 0.2 0.2 {}
