@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -52,28 +53,38 @@ def density(spectra, name):
     return values
 
 
+def extracted(instances):
+    """An extracted cell numbers its devices x0, x1 and so on, so its schematic names are gone."""
+    return bool(instances) and all(re.fullmatch(r"x\d+", instance) for instance in instances)
+
+
 def group_densities(spectra):
-    """Output noise power density of each device group, and the kit's own clamp term."""
+    """Output noise power density of each device group, and the kit's own clamp term.
+
+    An extracted amplifier keeps no schematic names, so its devices form one group."""
+    places = [(name, place(name)) for name in device_terms(spectra)]
+    places = [(name, where) for name, where in places if where is not None]
+    drawn = extracted([instance for _, (cell, instance) in places if cell == "xota"])
     groups = {}
-    for name in device_terms(spectra):
-        where = place(name)
-        if where is None:
-            continue
-        cell, instance = where
+    for name, (cell, instance) in places:
         if cell == "xclamp":
             key = "clamp"
+        elif cell == "xota" and drawn:
+            key = "amplifier"
         elif cell == "xota":
             key = next((group for group, members in OTA_GROUPS if instance in members), "bias")
         else:
             key = "other_" + cell[1:]
         groups.setdefault(key, []).append(name)
 
-    if len(groups.get("clamp", [])) != 1:
-        raise WaveformError(f"expected one clamp noise term, found {len(groups.get('clamp', []))}")
+    if not groups.get("clamp"):
+        raise WaveformError("no clamp noise term")
     missing = [group for group, _ in OTA_GROUPS if group not in groups]
+    if drawn:
+        missing = [] if "amplifier" in groups else ["amplifier"]
     if missing:
         raise WaveformError(f"no amplifier noise terms for {', '.join(missing)}")
-    clamp = np.real(spectra[groups.pop("clamp")[0]]) ** 2
+    clamp = sum(np.real(spectra[name]) ** 2 for name in groups.pop("clamp"))
     densities = {key: sum(density(spectra, name) for name in names) for key, names in groups.items()}
     return densities, clamp
 
@@ -129,8 +140,12 @@ def noise(folder, vdd):
     # the VG copy's sampled term is outside the row's figure, so it is added only to the next one
     lines = [("noise_e", total), ("noise_with_copy_e", math.hypot(total, copy_e)),
              ("noise_circuit_e", circuit_e), ("noise_ota_e", ota_e)]
-    lines += [(f"noise_{group}_e", shares[group]) for group, _ in OTA_GROUPS]
-    lines += [("noise_bias_e", shares.get("bias", 0.0)), ("noise_other_e", other_e)]
+    if "amplifier" in shares:
+        print("note: the amplifier is extracted, so its devices are not split into groups")
+    else:
+        lines += [(f"noise_{group}_e", shares[group]) for group, _ in OTA_GROUPS]
+        lines += [("noise_bias_e", shares.get("bias", 0.0))]
+    lines += [("noise_other_e", other_e)]
     lines += [(f"noise_{key}_e", shares[key]) for key in sorted(other_keys)]
     lines += [("noise_clamp_e", clamp_e), ("noise_packets_e", packets_e),
               ("noise_copy_sampled_e", copy_e), ("clamp_ron_ohm", resistance)]

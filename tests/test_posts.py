@@ -94,15 +94,22 @@ def with_components(spectra, name, value, frequency):
 
 
 def noise_files(folder, densities, clamp_raw=1e-9, resistance=1500.0, transimpedance=1e3,
-                copy_density=1e-18, drop=()):
-    """White output densities for each amplifier group and the follower, in V^2/Hz."""
+                copy_density=1e-18, drop=(), drawn=False):
+    """White output densities for each amplifier group and the follower, in V^2/Hz.
+
+    A drawn amplifier and clamp carry extracted names: x0, x1 and so on, the clamp in two halves."""
     frequency = np.logspace(2, 10, 321)
     spectra = {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-6)}
-    for group, (instance, model) in OTA_DEVICES.items():
+    for index, (group, (instance, model)) in enumerate(OTA_DEVICES.items()):
         if group not in drop:
-            with_components(spectra, term("xota", instance, model), math.sqrt(densities[group]), frequency)
+            name = term("xota", f"x{index}" if drawn else instance, model)
+            with_components(spectra, name, math.sqrt(densities[group]), frequency)
     with_components(spectra, term("xbuffer", "xm3", "nfet_01v8"), math.sqrt(densities["buffer"]), frequency)
-    with_components(spectra, term("xclamp", "xm1", "nfet_g5v0d10v5"), clamp_raw, frequency)
+    if drawn:
+        for half in ("x0", "x1"):
+            with_components(spectra, term("xclamp", half, "nfet_g5v0d10v5"), clamp_raw / math.sqrt(2), frequency)
+    else:
+        with_components(spectra, term("xclamp", "xm1", "nfet_g5v0d10v5"), clamp_raw, frequency)
     spectra["onoise_rdc"] = np.full_like(frequency, 1e-10)
     spectra["onoise_rdc_thermal"] = np.full_like(frequency, 1e-10)
     write_raw(folder / "noise.raw", spectra, plotname="Noise Spectral Density Curves")
@@ -159,6 +166,16 @@ def test_noise_copy_sampled_known_answer(environment):
     expected = math.sqrt(0.8 * variance) * 50e-15 / design.ELECTRON_CHARGE
     assert result["noise_copy_sampled_e"] == pytest.approx(expected, rel=1e-3)
     assert result["noise_with_copy_e"] == pytest.approx(math.hypot(result["noise_e"], expected))
+
+
+def test_noise_of_a_drawn_amplifier_is_one_group(environment):
+    frequency = noise_files(environment, GROUP_DENSITIES, drawn=True)
+    result = figures_of(posts.noise(environment, 1.8))
+    band = 2 * frequency[-1]
+    amplifier = sum(value for group, value in GROUP_DENSITIES.items() if group != "buffer")
+    assert result["noise_ota_e"] == pytest.approx(electrons(band * amplifier), rel=0.01)
+    assert "noise_pair_e" not in result
+    assert result["noise_clamp_raw_e"] == pytest.approx(electrons(2 * 1e-18 * frequency[-1]), rel=0.01)
 
 
 def test_noise_with_a_missing_group_fails(environment):
