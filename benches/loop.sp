@@ -11,9 +11,11 @@ vrst rst_src 0 0
 rrst rst_src rst_pin 1k
 cdetector det_pin 0 200f
 
-* operating point only: 10 Gohm across Cfb with 25 pA drawn from VG puts OUT near 0.80 V
-rdc out vg 10g
-ioffset vg 0 25p
+* operating point only: 100 Mohm across Cfb with 2.5 nA drawn from VG puts OUT near 0.80 V,
+* and holds it there against the tens of pA that VG leaks at 85 C; its pole near 8 kHz is far
+* below the loop's crossover
+rdc out vg 100meg
+ioffset vg 0 2.5n
 
 * loop break
 vtian out outa dc 0 ac 0

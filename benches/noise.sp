@@ -36,6 +36,9 @@ alter idetector acmag = 0
 alter iclamp acmag = 1
 ac dec 40 100 10g
 write clamp_ac.raw v(res_pin) v(det_pin) v(vg)
+op
+let out_op_v = v(out)
+echo "out_op_v = $&out_op_v"
 .endc
 
 .end

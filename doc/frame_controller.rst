@@ -40,3 +40,13 @@ full scale.
 
 int_reset drives RST and fire_en drives FIRE_EN through non-inverting kit buffers, so that
 both keep their polarity at the analog pins.
+
+int_reset and fire_en change on the falling edge of clk. They then reach RST and FIRE_EN about
+20 ns before the next rising edge of CLKD at every corner. An output that changed a few ns after
+the rising edge of clk would race CLKD (about 2.5 ns after CLK at tt and later at ss_cold) inside
+the FIRE latch, so whether the first packet fired would depend on the corner, and a partial
+packet in the 10 nA frame is 1.25 % of full scale. int_reset is high for the first 8 cycles
+after rst_n rises, fire_en rises on the falling edge one cycle after int_reset falls, and the
+first frame starts at the next rising edge of clk. In a co-simulated run the bridges' delays
+must be set near the PDK's clock-to-output delay, because XSPICE's default of 1 ns on each
+bridge moves the outputs by several ns.
