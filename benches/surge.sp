@@ -21,7 +21,7 @@ cdetector det_pin 0 200f
 
 * integration as in the transfer bench
 .options method=gear
-.param step_limit=1n
+.param step_limit=0.5n
 .csparam step_limit={step_limit}
 
 .control

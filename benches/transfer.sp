@@ -17,10 +17,10 @@ idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
-* gear and a 1 ns step limit: halving the limit moves D by under 0.005 packets, and trap
-* with long steps once flipped the FIRE latch across a CLKD edge
+* gear with a 0.5 ns step limit: steps of up to 1 ns across the internal CLKD edge flipped the
+* FIRE latch at ss_cold, and halving 0.5 ns moves D by under 0.005 packets
 .options method=gear
-.param step_limit=1n
+.param step_limit=0.5n
 .csparam step_limit={step_limit}
 
 .control

@@ -1,11 +1,14 @@
 Channel blocks
 ==============
 
-The channel contains six analog leaf cells, drawn as xschem schematics under xschem/ and
-connected by the hand-written subcircuit in spice/stepic_channel.spice. Bias currents and
-references come from the channel pins, so no block is self-biased. Every figure below comes
-from the schematic, with estimated wire loads, in the block bench named, run by
-``signoff sim signoff/stepic.toml BENCH --corner CORNER --samples 0``.
+The channel contains eight analog leaf cells, xschem schematics under xschem/, connected by the
+hand-written subcircuit in spice/stepic_channel.spice. Bias currents and references come from
+the channel pins, so no block is self-biased. The clamp, the amplifier and the packet cell are
+also drawn in Magic (layout/), and every bench of the main configuration simulates their
+extracted netlists (capacitance only). The other cells are simulated as schematics with
+estimated wire loads. Each table names its bench and says whether its figures come from the
+schematic or the extracted layout. Figures are run by ``signoff sim signoff/stepic.toml BENCH
+--corner CORNER --samples 0`` unless another command is named.
 
 Clamp (stepic_clamp)
 --------------------
@@ -262,10 +265,12 @@ Five fixed-seed mismatch samples of comparator_offset at tt gave offsets from -3
 Packet subtractor (stepic_packet, stepic_phases, stepic_vgcopy)
 ---------------------------------------------------------------
 
-The packet cell (stepic_packet) holds one 50 fF cap_mim_m3_1 (4.85 x 4.85 um) with its top
-plate (TOP, the capm terminal) on the VG side, and the seven switches that move its plates. The
-phase generator (stepic_phases) makes CLKD from CLK with a two-inverter delay line. Its FIRE flop
-takes DEC and FIRE_EN together on the rising edge of CLKD, and both phases are timed from CLKD.
+The packet subtractor is three leaf cells. The packet cell (stepic_packet) holds one 50 fF
+cap_mim_m3_1 (4.85 x 4.85 um) with its top plate (TOP, the capm terminal) on the VG side, and
+the seven switches that move its plates. It is drawn. The phase generator (stepic_phases) makes
+CLKD from CLK with a two-inverter delay line, latches FIRE from DEC and FIRE_EN on the rising
+edge of CLKD, and drives the switches. The VG copy (stepic_vgcopy) recharges TOP to a copy of
+VG. Both stay schematics.
 
 ============ ============================= =================================================
 Phase        When                          Switches
@@ -288,35 +293,73 @@ M6    nfet_01v8      BOT, VREFN   PH2L   0.42/0.5  limits the swing current
 
 NMOS bodies are on VSS and PMOS bodies on VDD. Each plate has its own non-overlapping pair,
 and the bottom pair follows the top pair, so no plate floats while the other swings. The VG
-switch opens while BOT is still on VREFN.
+switch opens while BOT is still on VREFN. The bottom plate returns to VREFP in phase 1 through
+a ramped gate (PH1L) that takes about 1.5 ns at tt, so that the VG copy has most of phase 1 to
+settle from the kick.
 
-TOP is recharged to VCOPY, a copy of VG made by a PMOS-input follower (pfet_01v8_lvt pair,
-40 uA tail biased from the IBUF line) with 146 fF of MIM at its output. In normal operation
-VG equals VCM, but after a surge VG sits near 0.9 V while packets fire, and a top plate
-recharged to VCM would remove 50 fF x (VG - VCM) more than it counts. The recharge switch is a
-transmission gate, so it conducts with VCOPY up to 1.2 V.
+A packet removes (VREFP - VREFN) x Cpkt + (VG - VCOPY) x Cpkt from the virtual ground. In normal
+operation VG equals VCM, but after a surge VG sits near 0.8 to 1.0 V while packets fire, and a
+top plate recharged to VCM would remove 50 fF x (VG - VCM) more than it counts.
+
+VG copy
+~~~~~~~
+
+The VG copy is a two-stage follower. An lvt PMOS pair (16/1 um, wells on the tail) with a 10 uA
+tail drives an NMOS mirror, and an NMOS common-source stage at six times the mirror's current
+density drives VCOPY against a 30 uA PMOS load. Because the output device runs at the mirror's
+own density, the first stage sees equal drain voltages and the copy has no built-in offset.
+A 150 fF Miller capacitor with 6 kohm of res_high_po in series sets the loop, and 50 fF of MIM
+holds VCOPY through the switch edges. The feedback input (VSENSE) is a port tied to VCOPY in the
+channel, so that the block bench can break the loop there. The VG input reaches its gate through
+20 kohm and 50 fF, which keeps the pair's tail kick in phase 1 off the virtual ground. Bias
+comes from the IBUF line (5 uA, half the follower's diode).
+
+The packet bench checks the copy at VG at rest (0.55 V) and at VG after a surge, which is the
+clamp's own source voltage with vdet on its drain and 1.1 uA drawn, plus 50 mV, at most 1.0 V
+(0.90 V at tt, 0.79 V at ss_cold, 0.99 V at ff_hot). VG cannot reach 1.0 V at ss_cold, where the
+copy's input pair would run out of headroom at 1.62 V.
+
+========================================== ======== ======== ======== ===============
+Figure (bench)                             tt       ss_cold  ff_hot   Budget
+========================================== ======== ======== ======== ===============
+loop phase margin, plate as load (vgcopy,  68.7     76.2     62.5     60
+deg)
+loop unity gain (vgcopy, MHz)              50.9     52.0     51.2
+dc gain (vgcopy, dB)                       72.3     74.3     66.0
+VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.04     0.03     0.10
+VCOPY less VG where phase 1 ends after a   0.92     1.48     1.47     2
+fired cycle (packet_charge, mV)
+packet after a fired cycle less one after  0.026    0.075    0.019    0.1
+a quiet cycle (packet_charge, fC)
+========================================== ======== ======== ======== ===============
+
+Packet figures
+~~~~~~~~~~~~~~
+
+The figures below come from the main configuration, with the packet cell extracted and the
+phase generator and VG copy as schematics, run by ``signoff sim signoff/stepic.toml BENCH
+--samples 0``. VREFP is set once to 1.000 V, which gives 50.0 fC at tt with the MIM counted
+once (see Packet layout). The extracted packet reads 2.6 fC more because of the extraction's
+double count.
 
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge (packet_charge, fC)   50.10    57.96    42.83    50 within 2 % at tt,
+packet charge, extracted (fC)       52.60    60.53    45.35    50 within 2 % at tt,
                                                                42 at ff_hot
-spread of fired packets (fC)        0.028    0.042    0.044    same every packet
-largest no-fire charge (fC)         0.005    0.002    0.007
+packet charge at VG after a surge   52.54    60.48    45.33    same as at rest
+(fC)
+spread of fired packets (fC)        0.019    0.083    0.029    same every packet
+largest no-fire charge (fC)         0.0005   0.082    0.012
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-charge injection into VG (fC)       -0.34    -0.77    -0.47    1
-packet at VG = 1.0 V (fC)           51.24    58.37    44.03    counted charge after surge
-VCOPY offset (mV)                   7.0      7.8      8.4
+charge injection into VG (fC)       0.019    0.005    0.006    1
 CLKD after CLK (packet_timing, ns)  2.51     3.67     1.91     0.5 after the decision
-non-overlap, 1 to 2 (ns)            0.79     1.18     0.60     0.5 at ff_hot
-non-overlap, 2 to 1 (ns)            0.79     1.18     0.61     0.5 at ff_hot
-supply current (uA)                 64       61       67
+non-overlap, 1 to 2 (ns)            0.79     1.19     0.61     0.5 at ff_hot
+non-overlap, 2 to 1 (ns)            0.80     1.20     0.62     0.5 at ff_hot
+supply current with the bias        77       73       81
+follower (packet_timing, uA)
 =================================== ======== ======== ======== ==========================
-
-The packet_charge rows come from the schematic without wire loads, which the drawn cell no
-longer carries. VREFP is set once to 1.009 V so that the packet is 50 fC at tt. CLKD follows the
-comparator's decision by 1.95 ns at tt, 2.80 ns at ss_cold and 1.47 ns at ff_hot.
 
 Packet layout
 ~~~~~~~~~~~~~
@@ -350,33 +393,18 @@ VSS                 east rail              metal2
 
 ``signoff run signoff/stepic_packet.toml`` finds no DRC error (the KLayout deck and Magic's full
 rules) and an LVS match (Magic and netgen), and its capacitance-only extraction holds 20.9 fF of
-wiring capacitance. The same run simulates packet_drawn, which is packet_charge with the
-extracted packet and with the phase generator, the VG copy and the follower as schematics.
+wiring capacitance. The same configuration runs the packet_charge bench with the extracted packet
+and with the phase generator, the VG copy, the follower and the clamp as schematics.
 
-=============================================== ======== ======== ======== ===============
-Figure (packet_drawn, extracted)                tt       ss_cold  ff_hot   Budget
-=============================================== ======== ======== ======== ===============
-packet charge (fC)                              52.68    60.51    45.35    49 to 51 at tt,
-                                                                           42 at ff_hot
-spread of fired packets (fC)                    0.020    0.075    0.017    same every packet
-after a fired cycle less after a quiet one (fC) -0.011   0.075    0.002    0.1
-charge injection into VG (fC)                   -0.36    -0.89    -0.47    1
-largest no-fire charge (fC)                     0.004    0.030    0.011
-FIRE against charge moved, errors               0        0        0        0
-FIRE with FIRE_EN low                           0        0        0        0
-packet at VG = 1.0 V (fC)                       53.98    60.84    46.85
-=============================================== ======== ======== ======== ===============
-
-The packet at tt misses the 49 to 51 fC of packet_trim on the extracted cell. Magic's extraction
-with the PDK's rules puts 2.59 fF from TOP to BOT beside the MIM device, because it counts the
-metal4 contact plate over the bottom plate's metal3 as wiring overlap (84 aF/um2 over the plate,
-plus fringe). The capm between them is TOP itself, and the MIM model's area and perimeter terms
-already hold that capacitance, so it is counted twice and adds 2.6 fC to the packet. A lone
-4.85 um plate extracted by Magic in the same way gives 2.47 fF, and an 8 um plate 6.23 fF.
-With that one capacitor taken
-out of the extracted netlist, signoff's own tt and ff_hot decks of packet_drawn, run by hand in
-ngspice, give 50.11 fC at tt and 42.85 fC at ff_hot, against 50.10 and 42.83 fC on the
-schematic.
+The extracted packet misses the 49 to 51 fC of packet_trim at tt (52.6 fC). Magic's extraction
+with the PDK's rules puts 2.59 fF from TOP to BOT in parallel with the MIM device, because it
+counts the metal4 contact plate over the bottom plate's metal3 as wiring overlap (84 aF/um2 over
+the plate, plus fringe). The capm between them is TOP itself, and the MIM model's area and
+perimeter terms already hold that capacitance, so it is counted twice and adds 2.6 fC to the
+packet. A lone 4.85 um plate extracted by Magic in the same way gives 2.47 fF, and an 8 um plate
+6.23 fF. The plate bench of the packet's configuration (stepic/plate.py) drops exactly the
+capacitors between the MIM's own two terminals from the extracted netlist and runs the same
+packet_charge deck. Its row, packet_trim_plate, reads 50.0 fC at tt.
 
 Residue follower (stepic_buffer)
 --------------------------------

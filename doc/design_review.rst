@@ -97,3 +97,85 @@ Findings
        holds on its fall, which must precede phase 2 at every corner.
      - Rule written into the frame controller description. Not covered yet: it waits for the
        controller and its bench.
+
+Findings on the built channel
+-----------------------------
+
+The first schematic channel was reviewed again against a changed plan (packet split, layout,
+model, controller, noise and power budgets), and run on cases that no bench of the first channel
+used: seven other currents, skewed process corners, a surge in the middle of a frame at 500 nA
+and a current ramp. The findings and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With the trapezoidal method and a 1 ns step limit, a 0.8 ns step across the CLKD edge
+       flipped the FIRE latch at sf, 1.62 V, -40 C and 7 nA, so FIRE rose in cycles where DEC
+       stayed low and the endpoint INL read 0.47 % FS.
+     - breaks count and inl
+     - The channel benches use the gear method with a 1 ns step limit (20 ps in the settle
+       bench). Halving the step limit moved D by less than 0.005 packets (Channel blocks,
+       Integration). Each channel bench counts the cycles in which FIRE and DEC differ.
+     - rows fire_dec_transfer, fire_dec_settle and fire_dec_surge (0 at every corner); the
+       recorded step-halving run; the transfer bench at the crossing sf_cold_low in the crossed
+       configuration
+   * - R11
+     - The VG copy is a feedback amplifier with a MIM load and no figure showed its stability.
+     - requirement of the check
+     - The copy's loop is broken at its sense input (VSENSE, tied to VCOPY in the channel) by
+       Tian's method, with the packet plate in phase 1 as its load.
+     - row vgcopy_margin (vgcopy bench, at least 60 degrees at every corner and crossing)
+   * - R12
+     - A surge in the middle of a frame at 500 nA at ss_cold counted 0.75 packets more than
+       the charge delivered (0.94 % FS).
+     - degrades margin
+     - Cause found, not fixed. While the integrator is saturated, VG is not held, so each
+       packet that connects the plate (recharged to VG) drops VG by charge sharing and removes
+       less than its nominal charge. With an ideal VG copy the error grows to 1.2 % FS at
+       100 nA and 1.6 % at 500 nA (surge bench, tt); the first-cut copy sat 15 mV below VG at
+       0.9 V, which made packets bigger there and hid part of it. The accurate copy that R17
+       asks for removes that accidental compensation.
+     - rows surge_charge (100 nA) and surge_charge_high (500 nA) at every corner;
+       surge_charge_high stays open in the pending list
+   * - R13
+     - Noise was 757 to 1184 electrons against the stretch limit of 500.
+     - stretch row missed
+     - The noise bench prints each device group's share; a budget and three recorded
+       redesigns of the amplifier (Design failures). The amplifier alone cannot reach 500,
+       because its input pair and the residue follower already take most of it.
+     - noise bench (stretch row, printed), noise_stretch in the pending list
+   * - R14
+     - The packet subtractor was one 110-device cell, so the drawn packet would have held the
+       logic too.
+     - misses the layout plan
+     - Three leaves: stepic_packet (plate and switches, drawn), stepic_phases and
+       stepic_vgcopy (schematics).
+     - the packet's own configuration (signoff/stepic_packet.toml)
+   * - R15
+     - The clamp's own row measured with no current drawn put the clamp deep in subthreshold.
+     - wrong failure of a row
+     - The row draws 10 nA from VG into a 200 fF stand-in for the next stage.
+     - clamp_guard row of the clamp's configuration
+   * - R16
+     - Controller outputs that change on the rising edge race CLKD in the co-simulated run.
+     - breaks inl with the controller
+     - int_reset and fire_en change on the falling edge; bridge delays near the PDK's
+       clock-to-output delay. The rule is written into the frame controller description.
+     - not covered yet: the controller and its bench come with the third milestone
+   * - R17
+     - A VG copy allowed 5 mV off leaves 0.25 fC between packets after fired and quiet cycles.
+     - degrades margin
+     - The VG copy is now a two-stage follower whose output stage sits at the mirror's own
+       current density, so it has no built-in offset, with a Miller capacitor and a 20 kohm,
+       50 fF filter on its VG input. The plate's return in phase 1 was made faster so that
+       the copy settles inside phase 1 at ss_cold.
+     - rows vgcopy_error (at most 2 mV) and packet_history (at most 0.1 fC) in the
+       packet_charge bench, at VG at rest and at its level after a surge, every corner and
+       crossing

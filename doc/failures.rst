@@ -168,3 +168,70 @@ straps across the interdigitated rows, and removing those capacitances from the 
 netlist restores about 3 and 2 degrees at ss_cold. Spreading the two folding lines by 2 um gained
 0.3 degrees. The block's own row, at full load, holds at 74.7 degrees or more, and the light-load
 margin is left to the amplifier's design.
+
+VG copy offset
+--------------
+
+The first VG copy, a five-transistor follower, sat 7 mV above VG at rest and up to 15 mV below
+it at VG = 1.0 V (packet_charge, tt), against the 2 mV that keeps a packet after a fired cycle
+within 0.1 fC of one after a quiet cycle. Its gain of about 30 was too low for the drain
+voltages of its mirror, which differ as VG moves. The copy is now a two-stage follower. Its
+NMOS output device runs at the mirror's own current density, so the first stage sees equal
+drains and the copy has no built-in offset. The error is now under 0.1 mV at rest and 0.6 mV at
+VG = 1.0 V at tt (vgcopy bench).
+
+VG copy still settling when phase 1 ends
+----------------------------------------
+
+With the two-stage copy, VCOPY was still 5.3 mV off when phase 1 ended at ss_cold, and a packet
+after a fired cycle differed by 0.28 fC from one after a quiet cycle (packet_charge). The
+bottom plate's return to VREFP was ramped over 9 ns at ss_cold by a long PMOS driver, so the
+copy had only 6 ns left to settle. The ramp driver in stepic_phases was shortened to L = 0.5 um
+with 9 fF of ramp load, and the copy's Miller capacitor was set to 150 fF. The error is now
+1.5 mV and 0.07 fC at ss_cold.
+
+VG copy above its headroom
+--------------------------
+
+At ss_cold the copy could not follow VG = 1.0 V: its lvt input pair needs 0.6 V of gate drive at
+-40 C, which left 15 mV across the tail device at 1.62 V. VG never reaches 1.0 V at that corner,
+because the clamp holds it near 0.79 V while packets fire after a surge. The packet bench
+therefore raises VG to the clamp's own level (its source with vdet on the drain and 1.1 uA drawn)
+plus 50 mV, at most 1.0 V, and checks the copy there.
+
+VG copy disturbing the virtual ground
+-------------------------------------
+
+With a 32/1 um input pair in the copy, vg_settle grew from 11 to 24 ns at tt (settle bench).
+When the plate's return kicks VCOPY in phase 1, the copy's tail node moves and couples into VG
+through the gate of the input device on VG, 22 ns after the packet. The pair was narrowed to
+16/1 um and its VG input now reaches the gate through 20 kohm of res_high_po with 50 fF of MIM
+to VSS. vg_settle is back to 10 to 14 ns at tt.
+
+Loop bench operating point lost at 85 C
+---------------------------------------
+
+The loop bench set OUT near 0.80 V with 10 Gohm across Cfb and 25 pA drawn from VG. With the
+drawn clamp, VG leaks tens of pA at 85 C, OUT went to the rail and the loop crossover was not
+found at tt and 85 C. The bench now uses 100 Mohm and 2.5 nA, which hold OUT at 0.80 V within
+1 mV, with the pole at 8 kHz far below the crossover.
+
+Noise post on the drawn blocks
+------------------------------
+
+Once the amplifier and the clamp were drawn, the noise post failed: the extracted clamp's
+devices appear as separate fingers and the amplifier's devices are numbered x0, x1 and so on,
+so the schematic groups were not found. The post now sums every clamp term and, for a drawn
+amplifier, reads the amplifier as one group.
+
+Surge charge counted at 500 nA
+------------------------------
+
+After the VG copy was made accurate, a surge at 500 nA counted 0.95 packets more than the charge
+delivered at tt (1.18 % FS, surge bench, row surge_charge_high), and 0.6 packets at 100 nA. With
+an ideal VG copy in a test deck the error grows to 1.2 % FS at 100 nA and 1.6 % at 500 nA, so
+the copy is not the cause. While the integrator is saturated VG is not held, and each packet,
+whose plate was recharged to VG, pulls VG down by charge sharing and removes less than its
+nominal charge. The first-cut copy sat 15 mV below VG at 0.9 V, which made packets bigger
+there and cancelled part of the error. Not fixed. A fix needs VG held during the packet while
+the integrator is saturated, which the plan does not provide.

@@ -15,15 +15,17 @@ afterwards.
       detector         |    +----[Cfb, RST]---+                          |
       (bench)          |                      +---[SF buffer]--- RES o   |
                        |                                                 |
-                       +---[packet subtractor: CLKD, FIRE latch, phases, <+
-                            VG copy]  VREFP VREFN CLK FIRE_EN IBUF  |
-                                                                     +--- FIRE o
+                       +--[VG copy]-- VCOPY                              |
+                       |                |                                |
+                       +---[packet: MIM and switches]<--PH1,PH2--[phases: CLKD, FIRE latch]<+
+                            VREFP VREFN                           CLK FIRE_EN     |
+                                                                                  +--- FIRE o
 ```
 
 The integrator output OUT ramps down as current arrives. At each rising CLK edge the
-comparator decides whether OUT is below VTH, and if so the packet subtractor removes
-(VREFP - VREFN) x 50 fF from the virtual ground and raises FIRE for that cycle. The frame
-result in packets is
+comparator decides whether OUT is below VTH, and if so the phase generator raises FIRE and the
+packet cell removes (VREFP - VREFN) x 50 fF from the virtual ground, with its top plate
+recharged to VCOPY, a copy of VG. The frame result in packets is
 
     D = N + (RES at the frame start - RES at the frame end) / RESIDUE_STEP
 
@@ -32,34 +34,39 @@ where N is the number of FIRE samples in the frame and RESIDUE_STEP is 0.2095 V.
 
 ## Results
 
-Every figure comes from the schematic (xschem netlists with estimated wire loads), run by
-`signoff sim signoff/stepic.toml BENCH --corner CORNER` with the fixed seeds that signoff
-supplies. The worst value over the temperatures -40, 27 and 85 C is given where the row asks
-for them. Mismatch is five fixed-seed samples.
+The clamp, the amplifier and the packet capacitor with its switches are drawn in Magic, and
+every channel bench simulates their extracted netlists (capacitance only); the other blocks
+are schematics with estimated wire loads. That mix is called the extracted core below. Each
+figure was made by `signoff sim signoff/stepic.toml BENCH --corner CORNER --samples 0` (with
+`--samples 5` for mismatch) on the committed design, with the fixed seeds that signoff
+supplies. CI reruns every row with `signoff run`. The worst value over the temperatures -40, 27
+and 85 C is given where the row asks for them.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.037 | 0.028 | 0.033 | transfer |
-| inl | endpoint INL, five currents (% FS) | 1.0 | 0.045 | 0.037 | 0.044 | transfer |
-| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | 0.045 | 0.044 | 0.063 | transfer |
-| power | power at 500 nA (mW) | 1.5 | 0.330 | 0.286 | 0.375 | transfer |
-| vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 11.8 | 13.9 | 10.8 | settle |
-| phase_margin | integrator loop phase margin (deg) | 55 min | 79.2 | 79.9 | 78.6 | loop |
-| surge_input | highest VG through the surge (V) | 1.3 | 0.893 | 0.783 | 0.990 | surge |
-| surge_recovery | counting correct again at 100 nA (us) | 2.0 | 0.96 | 0.80 | 1.16 | surge |
-| surge_charge | surge charge counted, error (% FS) | 1.0 | 0.39 | 0.57 | 0.14 | surge |
-| noise (stretch) | input noise per frame at 10 nA (e- rms) | 500 | 961 | 757 | 1184 | noise |
+RESULTS_TABLE
 
-surge_charge is a row of the project's own configuration: D from before the surge to the end of
-the record, against the charge delivered into DET. The noise figure is an estimate from
-`.noise`, shaped by the frame's two-sample difference, plus 2kT x 50 fF for each packet of
-the frame. The bench replaces the clamp's term with 4kT/Ron from its operating point,
-because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully on.
+surge_charge and surge_charge_high are rows of the project's own configuration: D from before
+the surge to the end of the record, against the charge delivered into DET, at 100 and 500 nA.
+The noise figure is an estimate from `.noise`, shaped by the frame's two-sample difference,
+plus 2kT x 50 fF for each packet of the frame. The bench replaces the clamp's term with 4kT/Ron
+from its operating point, because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully
+on. packet_trim reads 52.6 fC on the extracted packet because Magic counts the MIM's own
+capacitance a second time as wiring. The packet's own configuration runs the same deck with
+that one capacitor dropped (row packet_trim_plate, 50.0 fC at tt), and both packet_trim rows
+are open in the pending list with a reason that starts with `tool:`.
 
 The project's own configuration adds rows for the block budgets that the design review relies
-on: FIRE against the charge moved, FIRE with FIRE_EN low, the packet at tt and at cap low, the
-non-overlap, the comparator's decision and kickback, the reset switch leakage and the follower's
-sink. All are met at the three corners, with figures in [doc/blocks.rst](doc/blocks.rst).
+on: FIRE against DEC in every cycle of every channel bench, FIRE against the charge moved, FIRE
+with FIRE_EN low, the packet at cap low, the VG copy's loop margin and accuracy, the packet
+after a fired cycle against one after a quiet cycle, the non-overlap, the comparator's decision
+and kickback, the reset switch leakage and the follower's sink. Figures are in the Channel
+blocks reference (doc/blocks.rst).
+
+Each drawn block also has its own configuration of kind analog, with DRC, LVS, extraction and
+one row on the block alone. A configuration of crossing corners (signoff/stepic_crossed.toml)
+holds the block rows at slow and fast process at the other end of supply and temperature, the
+skewed processes, and passives at the opposite extreme.
+
+DRAWN_TABLE
 
 Figures not yet met, rows without a bench and parts not built are listed in
 [signoff/pending](signoff/pending), which CI prints.
