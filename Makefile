@@ -51,8 +51,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config; done
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -427,3 +427,51 @@ settling to 1 mV after 0.25 V   8.6      7.3      9.5      10
 
 The follower gain sets RESIDUE_STEP (0.838 x 50 fC / 200 fF, 0.2095 V), a design constant in
 stepic/design.py that no figure trims.
+
+Crossed corners
+---------------
+
+Besides the three locked corners, every block bench was run once at nine crossings that the
+specification's ranges allow, by ``make crossed`` (``signoff sim signoff/stepic_crossed.toml
+BENCH --samples 0`` for each block bench; the drawn clamp and packet extracted, the other
+blocks as schematics). The crossings are slow process hot at 1.62 V with passives low (ss_hot_low),
+fast process at 1.62 V hot and cold with passives high (ff_hot_low, ff_cold_low), the skewed
+processes at 1.62 V and -40 C and at 1.98 V and 85 C (sf_cold_low, sf_hot_high, fs_cold_low,
+fs_hot_high), and the locked extremes with the passives at the other end (ss_cold_passives_low,
+ff_hot_passives_high). signoff/stepic_crossed.toml keeps the rows that these cases bear on, and
+CI runs it.
+
+=========================================== ============ =========================== =========
+Figure (bench)                              Worst        Where                       Budget
+=========================================== ============ =========================== =========
+clamp triode resistance (clamp, ohm)        1888         fs_cold_low                 2000
+VG with DET at vdet, 10 nA drawn (clamp, V) 1.1995       sf_hot_high                 1.2
+VG copy loop phase margin (vgcopy, deg)     60.5         ss_hot_low                  60
+VCOPY less VG where phase 1 ends            1.42         sf_cold_low                 2
+(packet_charge, mV)
+packet after a fired cycle less one after   0.092        ff_hot_low                  0.1
+a quiet cycle (packet_charge, fC)
+packet charge, extracted (packet_charge,    45.4         ss_hot_low                  42
+fC)
+FIRE against charge moved (packet_charge)   0            every crossing              0
+non-overlap (packet_timing, ns)             0.62         ff_hot_passives_high        0.5
+comparator decision at 1 mV (comparator_    0.90         fs_cold_low                 1.5
+decision, ns)
+reset settling of OUT (feedback, ns)        48.4         fs_cold_low                 100
+follower settling to 1 mV (buffer, ns)      9.93         ss_hot_low                  10
+amplifier gain over OUT 0.50 to 1.15 V      45.0         ff_hot_passives_high        60 at
+(ota_swing, dB)                                                                      ss_cold
+amplifier phase margin with 40 fF at OUT    65.6         sf_cold_low                 65
+(ota_loop, schematic, deg)
+=========================================== ============ =========================== =========
+
+No block stopped working at a crossing. The amplifier's gain falls at the ends of the 0.50 to
+1.15 V window away from the locked corners: to 45 dB at OUT = 0.50 V at ff_hot_passives_high,
+where the high sink resistors lift the folds and the NMOS cascode nears triode, and to 53 dB at
+OUT = 1.15 V at 1.62 V and 85 C, where the PMOS cascode runs out of headroom. The integrator
+window is 0.56 to 1.05 V, where the gain stays above 56 dB, and a gain of 45 dB moves VG by
+about 1.4 mV for a full packet step, far below what the count needs. The gain budget is set at
+ss_cold, so this is listed here and not held as a row. The follower settles in 9.93 ns at
+ss_hot_low against its 10 ns budget.
+
+CROSSED_TRANSFER

@@ -66,7 +66,15 @@ one row on the block alone. A configuration of crossing corners (signoff/stepic_
 holds the block rows at slow and fast process at the other end of supply and temperature, the
 skewed processes, and passives at the opposite extreme.
 
-DRAWN_TABLE
+| Block | Area (um2) | Budget | DRC | LVS | Row on the block alone (extracted) | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| stepic_clamp | 70.6 | 600 | 0 errors | match | VG with DET at 5 V, 10 nA drawn (V, at most 1.2) | 1.035 | 0.890 | 1.164 | `signoff run signoff/stepic_clamp.toml` |
+| stepic_ota | 2130 | 4000 | 0 errors | match | loop phase margin at full load (deg, at least 65) | 75.1 | 74.7 | 75.3 | `signoff run signoff/stepic_ota.toml` |
+| stepic_packet | 171 | 800 | 0 errors | match | packet charge, MIM counted once (fC, 49 to 51 at tt) | 50.0 | | | `signoff sim signoff/stepic_packet.toml plate --corner tt` |
+| stepic_packet | | | | | packet charge as extracted (fC, 49 to 51 at tt, at least 42) | 52.6 | 60.5 | 45.4 | `signoff sim signoff/stepic.toml packet_charge --samples 0` |
+
+Pictures of the three layouts, made by `make pictures` (doc/plots/layout_png.py), are
+doc/stepic_clamp_layout.png, doc/stepic_ota_layout.png and doc/stepic_packet_layout.png.
 
 Figures not yet met, rows without a bench and parts not built are listed in
 [signoff/pending](signoff/pending), which CI prints.
