@@ -36,7 +36,7 @@ pictures: layout
 	@set -e; for script in $(wildcard layout/*.tcl); do \
 	  $(PICTURE_PYTHON) doc/plots/layout_png.py $$(basename $$script .tcl); done
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/stepic.toml transfer --corner tt
 
 # every block bench at every crossing corner, outside CI; the logs are the record

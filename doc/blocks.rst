@@ -474,4 +474,32 @@ about 1.4 mV for a full packet step, far below what the count needs. The gain bu
 ss_cold, so this is listed here and not held as a row. The follower settles in 9.93 ns at
 ss_hot_low against its 10 ns budget.
 
-CROSSED_TRANSFER
+The transfer bench was also run at the three crossings that stress the amplifier and the FIRE
+latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER --samples 0``):
+
+====================== ============ =========== ============================
+Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
+                       (% FS)
+====================== ============ =========== ============================
+sf_cold_low            0.079        0.106       0
+ff_hot_low             0.069        0.070       0
+ff_hot_passives_high   0.060        0.084       0
+====================== ============ =========== ============================
+
+The sf_cold_low figures come from the bench with its breakpoints around CLKD (see Integration
+of the channel benches). ff_hot_low and ff_hot_passives_high were run before those breakpoints
+were added. The crossed configuration holds fire_dec_transfer and inl at sf_cold_low.
+
+Integration of the channel benches
+----------------------------------
+
+The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit, and
+the settle bench a 20 ps step. ngspice takes breakpoints only at the edges of sources, and CLKD
+is made inside stepic_phases, so three pulse sources on nets of their own add breakpoints from
+1.5 to 5 ns after every CLK edge. Without them, a step of 0.5 to 1 ns across the CLKD edge let
+the solver settle the FIRE latch in the wrong state in a few cycles at the cold corners (11
+cycles at ss_cold with a 1 ns limit, one at sf_cold_low with 0.5 ns), so FIRE rose while DEC
+stayed low. Each channel bench counts those cycles (rows fire_dec_transfer, fire_dec_settle and
+fire_dec_surge).
+
+STEP_TABLE

@@ -42,7 +42,23 @@ figure was made by `signoff sim signoff/stepic.toml BENCH --corner CORNER --samp
 supplies. CI reruns every row with `signoff run`. The worst value over the temperatures -40, 27
 and 85 C is given where the row asks for them.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.094 | 0.152 | FF_COUNT | extracted core | transfer |
+| inl | endpoint INL, five currents (% FS) | 1.0 | 0.124 | 0.224 | FF_INL | extracted core | transfer |
+| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | MC_INL | | extracted core | transfer, `--samples 5` |
+| power | power at 500 nA (mW) | 1.5 | 0.304 | | | extracted core | transfer |
+| vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 13.6 | 15.0 | 12.8 | extracted core | settle |
+| phase_margin | integrator loop phase margin (deg) | 55 min | 79.7 | 80.9 | 78.6 | extracted core | loop |
+| surge_input | highest VG through the surge (V) | 1.3 | 0.887 | 0.776 | 0.988 | extracted core | surge |
+| surge_recovery | counting correct again at 100 nA (us) | 2.0 | 0.92 | 0.76 | 1.16 | extracted core | surge |
+| surge_charge | surge charge counted, error at 100 nA (% FS) | 1.0 | 0.51 | 0.27 | **1.20** | extracted core | surge |
+| surge_charge_high | the same at 500 nA (% FS) | 1.0 | **1.24** | 0.83 | **1.87** | extracted core | surge, `idet=500n` |
+| fire_dec_transfer, _settle, _surge | cycles with FIRE unlike DEC | 0 | 0 | 0 | 0 | extracted core | transfer, settle, surge |
+| noise (stretch) | input noise per frame at 10 nA (e- rms) | 500 | **703** | **545** | **874** | extracted core | noise |
+| packet_trim | packet charge with VREFP set once (fC) | 49 to 51 at tt | **52.6** | | | extracted core | packet_charge |
+
+Figures in bold miss their limit and stand in the pending list with their reasons.
 
 surge_charge and surge_charge_high are rows of the project's own configuration: D from before
 the surge to the end of the record, against the charge delivered into DET, at 100 and 500 nA.
@@ -81,32 +97,32 @@ Figures not yet met, rows without a bench and parts not built are listed in
 
 ## Running it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, GNU make,
-Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off tool.
-The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, GNU
+make, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off
+tool. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
+signed off.
 
     python3 -m pip install -r requirements.txt && make sim    # main job: transfer bench at tt
     make test                                                  # pytest, then signoff run
 
-`make sim` builds the netlists and prints D for each frame with the transfer figures. `make
-test` runs the measurement tests and then `signoff run` on every configuration in signoff/.
-CI runs `.ci/run`, which installs what is missing, calls `make test` and prints
-signoff/pending.
+`make sim` builds the netlists and the layouts and prints D for each frame with the transfer
+figures. `make test` runs the measurement tests and then `signoff run` on every configuration
+in signoff/. CI runs `.ci/run`, which installs what is missing, calls `make test` and prints
+signoff/pending. `make crossed` runs every block bench at the crossing corners, outside CI,
+and `make pictures` redraws the layout pictures.
 
-On one core, the transfer bench (one 21 us transient) took 91 s at tt, run by
-`signoff sim signoff/stepic.toml transfer --corner tt --samples 0`, and the surge bench
-(12.2 us) took 51 s, run by `signoff sim signoff/stepic.toml surge --corner tt`. A 5 us channel
-transient therefore takes about 21 s.
+CPU_TIMES
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | the six leaf cells |
+| xschem/ | the eight leaf cells |
 | spice/stepic_channel.spice | the channel, connecting the leaves |
+| layout/ | Magic scripts of the drawn clamp, amplifier and packet cell |
 | benches/ | channel benches (transfer, settle, loop, surge, noise) and their pin fixture |
 | benches/blocks/ | block benches |
-| stepic/ | measurement code for the channel benches |
+| stepic/ | measurement code for the channel benches and the packet stand-in |
 | tests/ | pytest tests, and planted faults under tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block reference, frame controller, design review and design failures |
+| signoff/ | the main configuration, one for each drawn block, the crossing corners, the locked limits and the pending list |
+| doc/ | block reference, frame controller, design review, design failures and layout pictures (doc/plots makes them) |
