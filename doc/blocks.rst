@@ -481,7 +481,7 @@ latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER -
 Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
                        (% FS)
 ====================== ============ =========== ============================
-sf_cold_low            0.079        0.106       0
+sf_cold_low            0.076        0.103       0
 ff_hot_low             0.069        0.070       0
 ff_hot_passives_high   0.060        0.084       0
 ====================== ============ =========== ============================
@@ -493,7 +493,7 @@ were added. The crossed configuration holds fire_dec_transfer and inl at sf_cold
 Integration of the channel benches
 ----------------------------------
 
-The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit, and
+The channel transients (transfer and surge) use the gear method with a 0.25 ns step limit, and
 the settle bench a 20 ps step. ngspice takes breakpoints only at the edges of sources, and CLKD
 is made inside stepic_phases, so three pulse sources on nets of their own add breakpoints from
 1.5 to 5 ns after every CLK edge. Without them, a step of 0.5 to 1 ns across the CLKD edge let

@@ -120,9 +120,10 @@ and a current ramp. The findings and what covers them now:
        flipped the FIRE latch at sf, 1.62 V, -40 C and 7 nA, so FIRE rose in cycles where DEC
        stayed low and the endpoint INL read 0.47 % FS.
      - breaks count and inl
-     - The channel benches use the gear method with a 1 ns step limit (20 ps in the settle
-       bench). Halving the step limit moved D by less than 0.005 packets (Channel blocks,
-       Integration). Each channel bench counts the cycles in which FIRE and DEC differ.
+     - The channel transients use the gear method with a 0.25 ns step limit and breakpoints
+       around the internal CLKD edge (20 ps steps in the settle bench). The step-halving runs
+       are recorded in the Channel blocks reference (Integration of the channel benches). Each
+       channel bench counts the cycles in which FIRE and DEC differ.
      - rows fire_dec_transfer, fire_dec_settle and fire_dec_surge (0 at every corner); the
        recorded step-halving run; the transfer bench at the crossing sf_cold_low in the crossed
        configuration
