@@ -21,7 +21,7 @@ cdetector det_pin 0 200f
 
 * integration as in the transfer bench
 .options method=gear
-.param step_limit=0.25n
+.param step_limit=0.5n
 .csparam step_limit={step_limit}
 
 * ngspice takes breakpoints only at source edges, and CLKD is internal: this source, on a net

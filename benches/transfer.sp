@@ -17,10 +17,10 @@ idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
-* gear with a 0.25 ns step limit: steps of 0.5 to 1 ns across the internal CLKD edge flipped
-* the FIRE latch at the cold corners, and D still moved by 0.017 packets from 0.5 to 0.25 ns
+* gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
+* across the internal CLKD edge flipped the FIRE latch at the cold corners
 .options method=gear
-.param step_limit=0.25n
+.param step_limit=0.5n
 .csparam step_limit={step_limit}
 
 * ngspice takes breakpoints only at source edges, and CLKD is internal: this source, on a net

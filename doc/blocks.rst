@@ -481,7 +481,7 @@ latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER -
 Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
                        (% FS)
 ====================== ============ =========== ============================
-sf_cold_low            0.076        0.103       0
+sf_cold_low            0.079        0.106       0
 ff_hot_low             0.069        0.070       0
 ff_hot_passives_high   0.060        0.084       0
 ====================== ============ =========== ============================
@@ -493,7 +493,7 @@ were added. The crossed configuration holds fire_dec_transfer and inl at sf_cold
 Integration of the channel benches
 ----------------------------------
 
-The channel transients (transfer and surge) use the gear method with a 0.25 ns step limit, and
+The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit, and
 the settle bench a 20 ps step. ngspice takes breakpoints only at the edges of sources, and CLKD
 is made inside stepic_phases, so three pulse sources on nets of their own add breakpoints from
 1.5 to 5 ns after every CLK edge. Without them, a step of 0.5 to 1 ns across the CLKD edge let
@@ -502,4 +502,24 @@ cycles at ss_cold with a 1 ns limit, one at sf_cold_low with 0.5 ns), so FIRE ro
 stayed low. Each channel bench counts those cycles (rows fire_dec_transfer, fire_dec_settle and
 fire_dec_surge).
 
-STEP_TABLE
+The step limit was chosen by halving it on the transfer bench (``signoff sim
+signoff/stepic.toml transfer --corner CORNER --samples 0 --at step_limit=LIMIT``), with the
+breakpoints in place. D is in packets for the frames at 10, 100, 500, 750 and 1000 nA.
+
+======== ========== ======= ======= ======== ======== ======== ===================
+Corner   Step limit 10 nA   100 nA  500 nA   750 nA   1000 nA  Largest change
+======== ========== ======= ======= ======== ======== ======== ===================
+tt       0.5 ns     0.79992 7.5667  37.981   57.110   76.120
+tt       0.25 ns    0.79993 7.5674  37.981   57.111   76.120   0.0007
+ss_cold  0.5 ns     0.70564 6.5203  32.932   49.380   66.064
+ss_cold  0.25 ns    0.70564 6.5231  32.947   49.397   66.076   0.017
+======== ========== ======= ======= ======== ======== ======== ===================
+
+At tt, halving 0.5 ns moves D by 0.0007 packets. At ss_cold it moves D by up to 0.017 packets
+(0.02 % of full scale), more than the 0.005 packets asked of the channel benches. A 0.25 ns limit
+was tried in the benches and CI: a 0.125 ns run to show that 0.25 ns meets the 0.005 packets
+had not finished after 30 minutes at ss_cold, and 0.25 ns runs at ff_hot ran past signoff's
+30-minute limit on a loaded machine, which would put CI's transfer runs at risk. The limit is
+therefore 0.5 ns, and the miss at ss_cold is listed in signoff/pending. Without the breakpoints,
+and with a 1 ns limit, the same bench at tt gave D within 0.012 packets of the 0.5 ns run, but at
+ss_cold it fired 11 packets with DEC low.

@@ -120,10 +120,11 @@ and a current ramp. The findings and what covers them now:
        flipped the FIRE latch at sf, 1.62 V, -40 C and 7 nA, so FIRE rose in cycles where DEC
        stayed low and the endpoint INL read 0.47 % FS.
      - breaks count and inl
-     - The channel transients use the gear method with a 0.25 ns step limit and breakpoints
+     - The channel transients use the gear method with a 0.5 ns step limit and breakpoints
        around the internal CLKD edge (20 ps steps in the settle bench). The step-halving runs
-       are recorded in the Channel blocks reference (Integration of the channel benches). Each
-       channel bench counts the cycles in which FIRE and DEC differ.
+       are recorded in the Channel blocks reference (Integration of the channel benches):
+       0.0007 packets at tt, 0.017 at ss_cold against 0.005, which stays open. Each channel
+       bench counts the cycles in which FIRE and DEC differ.
      - rows fire_dec_transfer, fire_dec_settle and fire_dec_surge (0 at every corner); the
        recorded step-halving run; the transfer bench at the crossing sf_cold_low in the crossed
        configuration

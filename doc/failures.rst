@@ -229,7 +229,7 @@ Surge charge counted at 500 nA
 
 After the VG copy was made accurate, a surge at 500 nA counted 0.99 packets more than the charge
 delivered at tt (1.24 % FS, surge bench, row surge_charge_high), and the surge at 100 nA 0.95
-packets more at ff_hot (1.19 % FS, row surge_charge, 0.14 % FS on the first cut). With
+packets more at ff_hot (1.20 % FS, row surge_charge, 0.14 % FS on the first cut). With
 an ideal VG copy in a test deck the error grows to 1.2 % FS at 100 nA and 1.6 % at 500 nA, so
 the copy is not the cause. While the integrator is saturated VG is not held, and each packet,
 whose plate was recharged to VG, pulls VG down by charge sharing and removes less than its

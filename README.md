@@ -44,16 +44,16 @@ and 85 C is given where the row asks for them.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.093 | 0.145 | FF_COUNT | extracted core | transfer |
-| inl | endpoint INL, five currents (% FS) | 1.0 | 0.123 | 0.215 | FF_INL | extracted core | transfer |
-| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | MC_INL | | extracted core | transfer, `--samples 5` |
+| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.094 | 0.152 | 0.058 | extracted core | transfer |
+| inl | endpoint INL, five currents (% FS) | 1.0 | 0.124 | 0.224 | 0.073 | extracted core | transfer |
+| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | see CI | | extracted core | transfer, `--samples 5`, run by CI only |
 | power | power at 500 nA (mW) | 1.5 | 0.304 | | | extracted core | transfer |
 | vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 13.6 | 15.0 | 12.8 | extracted core | settle |
 | phase_margin | integrator loop phase margin (deg) | 55 min | 79.7 | 80.9 | 78.6 | extracted core | loop |
 | surge_input | highest VG through the surge (V) | 1.3 | 0.887 | 0.776 | 0.988 | extracted core | surge |
 | surge_recovery | counting correct again at 100 nA (us) | 2.0 | 0.92 | 0.76 | 1.16 | extracted core | surge |
-| surge_charge | surge charge counted, error at 100 nA (% FS) | 1.0 | 0.34 | 0.25 | **1.19** | extracted core | surge |
-| surge_charge_high | the same at 500 nA (% FS) | 1.0 | **1.24** | 0.80 | **1.86** | extracted core | surge, `idet=500n` |
+| surge_charge | surge charge counted, error at 100 nA (% FS) | 1.0 | 0.51 | 0.27 | **1.20** | extracted core | surge |
+| surge_charge_high | the same at 500 nA (% FS) | 1.0 | **1.24** | 0.83 | **1.87** | extracted core | surge, `idet=500n` |
 | fire_dec_transfer, _settle, _surge | cycles with FIRE unlike DEC | 0 | 0 | 0 | 0 | extracted core | transfer, settle, surge |
 | noise (stretch) | input noise per frame at 10 nA (e- rms) | 500 | **703** | **545** | **874** | extracted core | noise |
 | packet_trim | packet charge with VREFP set once (fC) | 49 to 51 at tt | **52.6** | | | extracted core | packet_charge |
@@ -111,7 +111,10 @@ in signoff/. CI runs `.ci/run`, which installs what is missing, calls `make test
 signoff/pending. `make crossed` runs every block bench at the crossing corners, outside CI,
 and `make pictures` redraws the layout pictures.
 
-CPU_TIMES
+With the 0.5 ns step limit and the breakpoints around CLKD, one transfer run (21 us of channel
+transient) took 8 to 13 minutes of wall time at tt, ss_cold and ff_hot, run by `signoff sim
+signoff/stepic.toml transfer --corner CORNER --samples 0` while 8 to 15 other simulations shared
+the eight cores. No run was timed on an idle machine.
 
 ## Layout of the repository
 
