@@ -46,7 +46,7 @@ and 85 C is given where the row asks for them.
 |---|---|---|---|---|---|---|---|
 | count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.094 | 0.152 | 0.058 | extracted core | transfer |
 | inl | endpoint INL, five currents (% FS) | 1.0 | 0.124 | 0.224 | 0.073 | extracted core | transfer |
-| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | see CI | | extracted core | transfer, `--samples 5`, run by CI only |
+| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | 0.239 | | extracted core | transfer, 5 samples, from `signoff run signoff/stepic.toml` in `.ci/run` |
 | power | power at 500 nA (mW) | 1.5 | 0.304 | | | extracted core | transfer |
 | vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 13.6 | 15.0 | 12.8 | extracted core | settle |
 | phase_margin | integrator loop phase margin (deg) | 55 min | 79.7 | 80.9 | 78.6 | extracted core | loop |
