@@ -50,9 +50,17 @@ crossed: netlists layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the main configuration runs on every core with its log kept until it ends; the block and
+# crossed configurations run one after another on two more cores beside it
+MAIN_CONFIG := signoff/stepic.toml
+
 signoff: netlists layout
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	signoff run $(MAIN_CONFIG) >build/logs/stepic.log 2>&1 & main=$$!; \
+	for config in $(filter-out $(MAIN_CONFIG) $(LIMITS),$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run -j 2 $$config || status=1; done; \
+	wait $$main || status=1; echo "signoff run $(MAIN_CONFIG)"; cat build/logs/stepic.log; \
+	exit $$status
 
 test: pytest signoff
 

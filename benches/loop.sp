@@ -22,6 +22,7 @@ vtian out outa dc 0 ac 0
 itian 0 outa dc 0 ac 0
 
 .control
+set num_threads=1
 alter vtian acmag = 1
 ac dec 40 1k 10g
 alter vtian acmag = 0

@@ -25,6 +25,7 @@ ipackets vg 0 10.025n
 iclamp vg det_pin dc 0 ac 0
 
 .control
+set num_threads=1
 noise v(res_pin) idetector dec 40 100 10g 1
 setplot noise1
 set filetype=binary

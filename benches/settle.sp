@@ -18,6 +18,7 @@ cdetector det_pin 0 200f
 .options method=gear
 
 .control
+set num_threads=1
 save v(clk_pin) v(fire_pin) v(xdut.xcore.dec) v(xdut.vg) v(xdut.xcore.ph2)
 tran 20p 1.2u
 set filetype=binary

@@ -20,7 +20,7 @@ vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
 * integration as in the transfer bench
-.options method=gear
+.options method=gear reltol=3e-4
 .param step_limit=0.5n
 .csparam step_limit={step_limit}
 
@@ -35,6 +35,7 @@ rguard_b guard_b 0 1k
 rguard_c guard_c 0 1k
 
 .control
+set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
 tran 1n 12.2u 0 $&step_limit
 set filetype=binary

@@ -18,8 +18,10 @@ vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
 * gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
-* across the internal CLKD edge flipped the FIRE latch at the cold corners
-.options method=gear
+* across the internal CLKD edge flipped the FIRE latch at the cold corners. With the default
+* reltol of 1e-3, D at 1 uA moved by up to 0.07 packets between step limits; 3e-4 holds it
+* within 0.001 packets when the limit is halved
+.options method=gear reltol=3e-4
 .param step_limit=0.5n
 .csparam step_limit={step_limit}
 
@@ -34,6 +36,7 @@ rguard_b guard_b 0 1k
 rguard_c guard_c 0 1k
 
 .control
+set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(vdd_src) i(vsupply) v(vclamp_src) i(vclamp)
 + v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
 + v(fire_en_src) i(vfire_en) v(clk_src) i(vclk) v(rst_src) i(vrst)

@@ -121,8 +121,9 @@ The noise bench prints each device group's share of the frame noise at 10 nA, in
 with the frame's two-sample difference. The VG copy's own noise, sampled onto the packet's top
 plate at the end of phase 1, is outside ``.noise`` at RES. The bench reads the copy devices'
 density at VCOPY in a second ``.noise`` run and takes its integral from 100 Hz to 10 GHz as the
-sampled variance, once for each of the 0.8 packets of a frame at 10 nA. It is printed as
-``noise_copy_sampled_e`` and added only to ``noise_with_copy_e``.
+sampled variance, once for each of the 0.8 packets of a frame at 10 nA, and adds kT/C of the
+copy's 200 fF hold capacitor, which the open hold switch keeps out of ``.noise``. It is printed
+as ``noise_copy_sampled_e`` and added only to ``noise_with_copy_e``.
 
 The amplifier's thermal noise at the output does not depend on its transconductance. With the
 loop bandwidth set by gm and the load, it comes to about 4kT x gamma x (1 + r) x C_VG x Cfb /
@@ -269,8 +270,8 @@ The packet subtractor is three leaf cells. The packet cell (stepic_packet) holds
 cap_mim_m3_1 (4.85 x 4.85 um) with its top plate (TOP, the capm terminal) on the VG side, and
 the seven switches that move its plates. It is drawn. The phase generator (stepic_phases) makes
 CLKD from CLK with a two-inverter delay line, latches FIRE from DEC and FIRE_EN on the rising
-edge of CLKD, and drives the switches. The VG copy (stepic_vgcopy) recharges TOP to a copy of
-VG. Both stay schematics.
+edge of CLKD, and drives the switches. The VG copy (stepic_vgcopy) recharges TOP to the level
+VG had when the plate last left it. Both stay schematics.
 
 ============ ============================= =================================================
 Phase        When                          Switches
@@ -297,41 +298,69 @@ switch opens while BOT is still on VREFN. The bottom plate returns to VREFP in p
 a ramped gate (PH1L) that takes about 1.5 ns at tt, so that the VG copy has most of phase 1 to
 settle from the kick.
 
-A packet removes (VREFP - VREFN) x Cpkt + (VG - VCOPY) x Cpkt from the virtual ground. In normal
-operation VG equals VCM, but after a surge VG sits near 0.8 to 1.0 V while packets fire, and a
-top plate recharged to VCM would remove 50 fF x (VG - VCM) more than it counts.
+A packet removes (VREFP - VREFN) x Cpkt + (VG - VCOPY) x Cpkt from the virtual ground, with VG
+read when the plate leaves it. In normal operation VG equals VCM, but after a surge VG sits near
+0.8 to 1.0 V while packets fire, and a top plate recharged to VCM would remove 50 fF x (VG - VCM)
+more than it counts. The VG copy below removes that term.
 
 VG copy
 ~~~~~~~
 
-The VG copy is a two-stage follower. An lvt PMOS pair (16/1 um, wells on the tail) with a 10 uA
-tail drives an NMOS mirror, and an NMOS common-source stage at six times the mirror's current
-density drives VCOPY against a 30 uA PMOS load. Because the output device runs at the mirror's
-own density, the first stage sees equal drain voltages and the copy has no built-in offset.
-A 150 fF Miller capacitor with 6 kohm of res_high_po in series sets the loop, and 50 fF of MIM
-holds VCOPY through the switch edges. The feedback input (VSENSE) is a port tied to VCOPY in the
-channel, so that the block bench can break the loop there. The VG input reaches its gate through
-20 kohm and 50 fF, which keeps the pair's tail kick in phase 1 off the virtual ground. Bias
-comes from the IBUF line (5 uA, half the follower's diode).
+The VG copy samples VG at the moment the plate leaves it and drives the plate to that level in
+the next phase 1. A hold switch (an nfet_01v8_lvt of 0.84/0.15 um with a standard pfet of the
+same size, each with a dummy on the opposite phase) joins VG to a 200 fF MIM hold capacitor
+while PH2 is high, so it opens on the same edge as the plate's own VG switch. A two-stage
+follower copies the held level to VCOPY. An lvt PMOS pair (32/1 um, wells on the tail) with a
+10 uA tail drives an NMOS mirror, and an NMOS common-source stage at six times the mirror's
+current density drives VCOPY against a 30 uA PMOS load. Because the output device runs at the
+mirror's own density, the first stage sees equal drain voltages and the copy has no built-in
+offset. A 173 fF Miller capacitor with 8.6 kohm of res_high_po in series sets the loop, and
+50 fF of MIM holds VCOPY through the switch edges. The feedback input (VSENSE) is a port tied to
+VCOPY in the channel, so that the block bench can break the loop there. Bias comes from the
+IBUF line (5 uA, half the follower's diode).
+
+Why a held level: a packet removes (VREFP - VREFN) x Cpkt + (VG2 - VPRE) x Cpkt from the
+virtual ground, where VG2 is VG when the plate leaves it and VPRE the level the plate was
+recharged to. While the integrator is saturated after a surge, the clamp refills VG after each
+packet along a slow, subthreshold curve, so VG at the end of phase 1 stands several mV above
+VG2. A copy that follows VG continuously therefore made every packet in the recovery smaller
+than the charge it counts. With VPRE equal to the previous packet's VG2, the second term sums to
+the difference between VG at the last and the first packet, which is zero once the channel is
+back at rest. In normal operation VG2 is VG at rest and nothing changes.
 
 The packet bench checks the copy at VG at rest (0.55 V) and at VG after a surge, which is the
 clamp's own source voltage with vdet on its drain and 1.1 uA drawn, plus 50 mV, at most 1.0 V
 (0.90 V at tt, 0.79 V at ss_cold, 0.99 V at ff_hot). VG cannot reach 1.0 V at ss_cold, where the
-copy's input pair would run out of headroom at 1.62 V.
+copy's input pair would run out of headroom at 1.62 V. The vgcopy bench holds the switch on.
+
+Figures from ``signoff sim signoff/stepic.toml packet_charge vgcopy --corner tt,ss_cold,ff_hot``,
+schematic copy and phases with the extracted packet:
 
 ========================================== ======== ======== ======== ===============
 Figure (bench)                             tt       ss_cold  ff_hot   Budget
 ========================================== ======== ======== ======== ===============
-loop phase margin, plate as load (vgcopy,  68.7     76.2     62.5     60
+loop phase margin, plate as load (vgcopy,  79.6     88.7     71.3     60
 deg)
-loop unity gain (vgcopy, MHz)              50.9     52.0     51.2
-dc gain (vgcopy, dB)                       72.3     74.3     66.0
-VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.04     0.03     0.10
-VCOPY less VG where phase 1 ends after a   0.92     1.48     1.47     2
+loop unity gain (vgcopy, MHz)              62.2     66.8     59.0
+dc gain (vgcopy, dB)                       71.5     73.6     63.8
+VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.21     0.15     0.56
+VCOPY less VG at 0.45 V, dc (vgcopy, mV)   0.34     0.18     2.08
+VCOPY less VG where phase 1 ends after a   0.46     1.42     0.55     2
 fired cycle (packet_charge, mV)
-packet after a fired cycle less one after  0.026    0.075    0.019    0.1
+packet after a fired cycle less one after  0.035    0.068    0.061    0.1
 a quiet cycle (packet_charge, fC)
+supply current with the bias follower      71       62       73
+(vgcopy, uA)
 ========================================== ======== ======== ======== ===============
+
+VG rests at VCM (0.55 V) and is back there when the plate leaves it, so 0.45 V is never a held
+level in normal operation; at ff_hot the load's output conductance moves the copy 2.1 mV there.
+
+The hold capacitor sits on VG through the switch during phase 2. It deepens VG's load, so the
+packet's dip at VG falls from 73 to 58 mV and VG takes 14.5 ns rather than 11 ns to come within
+5 mV at tt (settle bench). When the switches open at the end of phase 2 they step VG by about
+3 mV, and vg_settle now reads the time of that edge, 17.4 to 19.0 ns over the corners and
+temperatures, against 35 ns (12.8 to 15.0 ns before the hold).
 
 Packet figures
 ~~~~~~~~~~~~~~
@@ -345,20 +374,21 @@ double count.
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge, extracted (fC)       52.60    60.53    45.35    50 within 2 % at tt,
+packet charge, extracted (fC)       52.56    60.46    45.21    50 within 2 % at tt,
                                                                42 at ff_hot
-packet charge at VG after a surge   52.54    60.48    45.33    same as at rest
+packet charge at VG after a surge   52.62    60.40    45.32    same as at rest
 (fC)
-spread of fired packets (fC)        0.019    0.083    0.029    same every packet
-largest no-fire charge (fC)         0.0005   0.082    0.012
+spread of fired packets (fC)        0.047    0.081    0.058    same every packet
+largest no-fire charge (fC)         0.0042   0.0005   0.0011
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-charge injection into VG (fC)       0.019    0.005    0.006    1
+charge injection into VG (fC)       -0.036   -0.040   -0.169   1
 CLKD after CLK (packet_timing, ns)  2.51     3.67     1.91     0.5 after the decision
 non-overlap, 1 to 2 (ns)            0.79     1.19     0.61     0.5 at ff_hot
-non-overlap, 2 to 1 (ns)            0.80     1.20     0.62     0.5 at ff_hot
-supply current with the bias        77       73       81
-follower (packet_timing, uA)
+non-overlap, 2 to 1 (ns)            0.81     1.22     0.63     0.5 at ff_hot
+supply current with the bias        75       71       78
+follower, no packet (packet_timing,
+uA)
 =================================== ======== ======== ======== ==========================
 
 Packet layout
@@ -446,12 +476,12 @@ Figure (bench)                              Worst        Where                  
 =========================================== ============ =========================== =========
 clamp triode resistance (clamp, ohm)        1888         fs_cold_low                 2000
 VG with DET at vdet, 10 nA drawn (clamp, V) 1.1995       sf_hot_high                 1.2
-VG copy loop phase margin (vgcopy, deg)     60.5         ss_hot_low                  60
-VCOPY less VG where phase 1 ends            1.42         sf_cold_low                 2
+VG copy loop phase margin (vgcopy, deg)     67.2         ss_hot_low                  60
+VCOPY less VG where phase 1 ends            1.01         ff_hot_low                  2
 (packet_charge, mV)
-packet after a fired cycle less one after   0.092        ff_hot_low                  0.1
+packet after a fired cycle less one after   0.086        ff_hot_passives_high        0.1
 a quiet cycle (packet_charge, fC)
-packet charge, extracted (packet_charge,    45.4         ss_hot_low                  42
+packet charge, extracted (packet_charge,    45.4         ss_cold_passives_low        42
 fC)
 FIRE against charge moved (packet_charge)   0            every crossing              0
 non-overlap (packet_timing, ns)             0.62         ff_hot_passives_high        0.5
@@ -465,7 +495,10 @@ amplifier phase margin with 40 fF at OUT    65.6         sf_cold_low            
 (ota_loop, schematic, deg)
 =========================================== ============ =========================== =========
 
-No block stopped working at a crossing. The amplifier's gain falls at the ends of the 0.50 to
+No block stopped working at a crossing. The VG copy's and the packet's figures above come from
+``signoff sim signoff/stepic_crossed.toml vgcopy packet_charge packet_timing --samples 0`` on the
+final copy, after two of its rows had missed there on the way (Design failures: Held copy slow
+at high VG at a crossing; Load of the VG copy riding on its bias line). The amplifier's gain falls at the ends of the 0.50 to
 1.15 V window away from the locked corners: to 45 dB at OUT = 0.50 V at ff_hot_passives_high,
 where the high sink resistors lift the folds and the NMOS cascode nears triode, and to 53 dB at
 OUT = 1.15 V at 1.62 V and 85 C, where the PMOS cascode runs out of headroom. The integrator
@@ -493,33 +526,34 @@ were added. The crossed configuration holds fire_dec_transfer and inl at sf_cold
 Integration of the channel benches
 ----------------------------------
 
-The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit, and
-the settle bench a 20 ps step. ngspice takes breakpoints only at the edges of sources, and CLKD
-is made inside stepic_phases, so three pulse sources on nets of their own add breakpoints from
-1.5 to 5 ns after every CLK edge. Without them, a step of 0.5 to 1 ns across the CLKD edge let
-the solver settle the FIRE latch in the wrong state in a few cycles at the cold corners (11
-cycles at ss_cold with a 1 ns limit, one at sf_cold_low with 0.5 ns), so FIRE rose while DEC
-stayed low. Each channel bench counts those cycles (rows fire_dec_transfer, fire_dec_settle and
-fire_dec_surge).
+The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit and a
+relative tolerance (reltol) of 3e-4, and the settle bench a 20 ps step. ngspice takes
+breakpoints only at the edges of sources, and CLKD is made inside stepic_phases, so three pulse
+sources on nets of their own add breakpoints from 1.5 to 5 ns after every CLK edge. Without them,
+a step of 0.5 to 1 ns across the CLKD edge let the solver settle the FIRE latch in the wrong
+state in a few cycles at the cold corners (11 cycles at ss_cold with a 1 ns limit, one at
+sf_cold_low with 0.5 ns), so FIRE rose while DEC stayed low. Each channel bench counts those
+cycles (rows fire_dec_transfer, fire_dec_settle and fire_dec_surge).
 
-The step limit was chosen by halving it on the transfer bench (``signoff sim
-signoff/stepic.toml transfer --corner CORNER --samples 0 --at step_limit=LIMIT``), with the
-breakpoints in place. D is in packets for the frames at 10, 100, 500, 750 and 1000 nA.
+The step limit was checked by halving it on the transfer bench, with the breakpoints in place:
+``signoff sim signoff/stepic.toml transfer --corner ss_cold,tt,ff_hot --samples 0 --at
+step_limit=0.5n,0.25n``, on the extracted core with the final VG copy. D is in packets for the
+frames at 10, 100, 500, 750 and 1000 nA.
 
 ======== ========== ======= ======= ======== ======== ======== ===================
 Corner   Step limit 10 nA   100 nA  500 nA   750 nA   1000 nA  Largest change
 ======== ========== ======= ======= ======== ======== ======== ===================
-tt       0.5 ns     0.79992 7.5667  37.981   57.110   76.120
-tt       0.25 ns    0.79993 7.5674  37.981   57.111   76.120   0.0007
-ss_cold  0.5 ns     0.70564 6.5203  32.932   49.380   66.064
-ss_cold  0.25 ns    0.70564 6.5231  32.947   49.397   66.076   0.017
+tt       0.5 ns     0.79997 7.58784 38.04311 57.11792 76.15327
+tt       0.25 ns    0.79998 7.58784 38.04137 57.11555 76.15359 0.0024
+ss_cold  0.5 ns     0.70565 6.59671 33.09552 49.71371 66.20453
+ss_cold  0.25 ns    0.70565 6.59637 33.09595 49.71521 66.20607 0.0015
+ff_hot   0.5 ns     0.87812 8.83967 44.05793 66.15759 88.21919
+ff_hot   0.25 ns    0.87820 8.83958 44.05854 66.15727 88.21956 0.0006
 ======== ========== ======= ======= ======== ======== ======== ===================
 
-At tt, halving 0.5 ns moves D by 0.0007 packets. At ss_cold it moves D by up to 0.017 packets
-(0.02 % of full scale), more than the 0.005 packets asked of the channel benches. A 0.25 ns limit
-was tried in the benches and CI: a 0.125 ns run to show that 0.25 ns meets the 0.005 packets
-had not finished after 30 minutes at ss_cold, and 0.25 ns runs at ff_hot ran past signoff's
-30-minute limit on a loaded machine, which would put CI's transfer runs at risk. The limit is
-therefore 0.5 ns, and the miss at ss_cold is listed in signoff/pending. Without the breakpoints,
-and with a 1 ns limit, the same bench at tt gave D within 0.012 packets of the 0.5 ns run, but at
-ss_cold it fired 11 packets with DEC low.
+Halving the limit moves D by at most 0.0024 packets, against 0.005. With ngspice's default
+reltol of 1e-3 the same halving had moved D by 0.017 packets at ss_cold, and a one-frame deck at
+1 uA and ff_hot showed that the tolerance, not the step limit, set that error (Design failures,
+Channel transients not converged in the solver's tolerance). Without the breakpoints, and with
+a 1 ns limit, the bench at tt gave D within 0.012 packets of the 0.5 ns run, but at ss_cold it
+fired 11 packets with DEC low.

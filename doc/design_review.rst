@@ -120,11 +120,11 @@ and a current ramp. The findings and what covers them now:
        flipped the FIRE latch at sf, 1.62 V, -40 C and 7 nA, so FIRE rose in cycles where DEC
        stayed low and the endpoint INL read 0.47 % FS.
      - breaks count and inl
-     - The channel transients use the gear method with a 0.5 ns step limit and breakpoints
-       around the internal CLKD edge (20 ps steps in the settle bench). The step-halving runs
-       are recorded in the Channel blocks reference (Integration of the channel benches):
-       0.0007 packets at tt, 0.017 at ss_cold against 0.005, which stays open. Each channel
-       bench counts the cycles in which FIRE and DEC differ.
+     - The channel transients use the gear method with a 0.5 ns step limit, a reltol of 3e-4
+       and breakpoints around the internal CLKD edge (20 ps steps in the settle bench). The
+       step-halving runs are recorded in the Channel blocks reference (Integration of the
+       channel benches): at most 0.0024 packets at tt, ss_cold and ff_hot, against 0.005. Each
+       channel bench counts the cycles in which FIRE and DEC differ.
      - rows fire_dec_transfer, fire_dec_settle and fire_dec_surge (0 at every corner); the
        recorded step-halving run; the transfer bench at the crossing sf_cold_low in the crossed
        configuration
@@ -138,14 +138,13 @@ and a current ramp. The findings and what covers them now:
      - A surge in the middle of a frame at 500 nA at ss_cold counted 0.75 packets more than
        the charge delivered (0.94 % FS).
      - degrades margin
-     - Cause found, not fixed. While the integrator is saturated, VG is not held, so each
-       packet that connects the plate (recharged to VG) drops VG by charge sharing and removes
-       less than its nominal charge. With an ideal VG copy the error grows to 1.2 % FS at
-       100 nA and 1.6 % at 500 nA (surge bench, tt); the first-cut copy sat 15 mV below VG at
-       0.9 V, which made packets bigger there and hid part of it. The accurate copy that R17
-       asks for removes that accidental compensation.
-     - rows surge_charge (100 nA) and surge_charge_high (500 nA) at every corner;
-       surge_charge_high stays open in the pending list
+     - While the integrator is saturated, VG is not held: each packet pulls it down and the
+       clamp refills it slowly, so VG at the end of phase 1 stood above VG when the plate had
+       left it, and a plate recharged to a running copy of VG removed less than it counts (an
+       ideal copy gave 1.2 % FS at 100 nA and 1.6 % at 500 nA, surge bench, tt). The VG copy
+       now holds VG from the moment the plate leaves it (hold switch on the plate's own phase
+       2), so over a recovery the error sums to VG at the last packet less VG at the first.
+     - rows surge_charge (100 nA) and surge_charge_high (500 nA) at every corner
    * - R13
      - Noise was 757 to 1184 electrons against the stretch limit of 500.
      - stretch row missed
@@ -175,9 +174,10 @@ and a current ramp. The findings and what covers them now:
      - A VG copy allowed 5 mV off leaves 0.25 fC between packets after fired and quiet cycles.
      - degrades margin
      - The VG copy is now a two-stage follower whose output stage sits at the mirror's own
-       current density, so it has no built-in offset, with a Miller capacitor and a 20 kohm,
-       50 fF filter on its VG input. The plate's return in phase 1 was made faster so that
-       the copy settles inside phase 1 at ss_cold.
+       current density, so it has no built-in offset, with a Miller capacitor, fed from a
+       200 fF hold that samples VG as the plate leaves it (R12). The plate's return in phase 1
+       was made faster, and the copy's pair and tail were widened, so that the copy settles
+       inside phase 1 at ss_cold and at the crossing sf_cold_low.
      - rows vgcopy_error (at most 2 mV) and packet_history (at most 0.1 fC) in the
        packet_charge bench, at VG at rest and at its level after a surge, every corner and
        crossing

@@ -231,8 +231,81 @@ After the VG copy was made accurate, a surge at 500 nA counted 0.99 packets more
 delivered at tt (1.24 % FS, surge bench, row surge_charge_high), and the surge at 100 nA 0.95
 packets more at ff_hot (1.20 % FS, row surge_charge, 0.14 % FS on the first cut). With
 an ideal VG copy in a test deck the error grows to 1.2 % FS at 100 nA and 1.6 % at 500 nA, so
-the copy is not the cause. While the integrator is saturated VG is not held, and each packet,
-whose plate was recharged to VG, pulls VG down by charge sharing and removes less than its
-nominal charge. The first-cut copy sat 15 mV below VG at 0.9 V, which made packets bigger
-there and cancelled part of the error. Not fixed. A fix needs VG held during the packet while
-the integrator is saturated, which the plan does not provide.
+the copy's accuracy is not the cause. While the integrator is saturated, VG is not held by the
+amplifier: each packet pulls it down, and the clamp refills it along a slow, subthreshold curve,
+so VG at the end of phase 1 stood several mV above VG at the end of phase 2, when the plate left
+it. A packet removes (VREFP - VREFN) x Cpkt + (VG when the plate leaves - the plate's recharge
+level) x Cpkt, so a copy that followed VG continuously made every recovery packet smaller than
+the charge it counts. The first-cut copy sat 15 mV below VG at 0.9 V, which cancelled part of it.
+Making the copy accurate was recorded as the first attempt; it made the error larger, because
+the copy was right and the level it copied was not.
+
+Fix: the VG copy now holds VG as it was when the plate left it. A hold switch on the plate's
+own phase 2 joins VG to a 200 fF hold capacitor, and the follower copies the held level. Over a
+recovery the second term then sums to VG at the last packet less VG at the first, zero once the
+channel is back at rest. Surge bench, extracted core, after the fix: 0.39 % FS at tt, 0.78 at
+ss_cold and 0.17 at ff_hot at 100 nA; 0.56, 0.54 and 0.30 % FS at 500 nA (before the final
+follower sizes below; the CI run's figures are in the README). The figure's own resolution is
+about 0.4 % FS at 100 nA: the post takes the packet's size from the one 4 us frame before the
+surge, where the residue's few hundredths of a packet weigh against only 7 to 9 packets.
+
+Hold switch outside the lvt PMOS model bins
+-------------------------------------------
+
+The first hold switch used a pfet_01v8_lvt of L = 0.15 um, and ngspice stopped with "could not
+find a valid modelname": the PDK bins that device from L = 0.35 um. The hold switch's PMOS is a
+standard pfet_01v8 of 0.15 um, which conducts near VG = 1.0 V, where the NMOS is weak.
+
+Held copy slow at high VG at a crossing
+---------------------------------------
+
+With the hold in place and the 16/1 um input pair, a packet after a fired cycle differed by
+0.146 fC from one after a quiet cycle at sf_cold_low with VG at 0.88 V (packet_charge, crossed
+configuration, against 0.1). At 1.62 V and -40 C with slow PMOS, the pair's gate drive and the
+tail's saturation voltage left the tail in triode near VG = 0.9 V; the copy lost gain, was kicked
+8 mV below VG when the plate returned and recovered with a 5 ns time constant, while after a
+quiet cycle it sat 2 mV above VG. Widening the tail and its mirror alone (32/2 um) gave
+0.121 fC. Widening the pair to 32/1 um as well gave 0.042 fC but cut the copy's phase margin to
+54.7 degrees at ss_hot_low; a 200 fF Miller capacitor restored 65.7 degrees but slowed the copy
+back to 0.094 fC. The copy now has the 32/1 um pair, a 32/2 um tail, a 173 fF Miller capacitor
+and 8.6 kohm in series with it: 0.071 fC at sf_cold_low, 65.2 degrees at ss_hot_low.
+
+Load of the VG copy riding on its bias line
+-------------------------------------------
+
+With the wider tail and mirror, the copy's 30 uA load was a 96/2 um PMOS, and the packet after
+a fired cycle differed by 0.105 fC from one after a quiet cycle at ff_hot_passives_high with VG
+at 0.99 V (packet_charge, crossed configuration, against 0.1). The plate's return kicked VCOPY,
+the load's gate-drain capacitance carried the kick onto PBIAS, and PBIAS, with about 1.6 pF of gates
+on a 5 uA diode, took two cycles to come back, so the copy sat 0.6 mV lower one cycle after a
+packet than two cycles after. A 1 pF MIM from PBIAS to VDD left it at 0.105 fC. A 48/1 um load,
+a quarter of the gate area, gave 0.076 fC, but its output conductance moved VCOPY 5.2 mV off VG
+at VG = 0.45 V and ff_hot (vgcopy bench, dc). The load is now 72/1.5 um: 0.086 fC at
+ff_hot_passives_high, 2.1 mV dc at VG = 0.45 V at the fast hot crossings (0.56 mV at the rest
+level, 0.55 V), and 67.2 degrees of phase margin at ss_hot_low.
+
+Surge charge lost in the clamp
+------------------------------
+
+After the hold was in place, the surge bench still counted fewer packets than the charge
+delivered, most at ss_cold: 0.75 packets fewer at 100 nA (0.94 % FS against 1.0) and 0.58 at
+500 nA. A deck with a zero-volt source between the clamp and VG, and the currents of DET and of
+that source integrated by the solver itself, showed 28.8 fC of the 1.1 pC surge entering DET and
+never reaching VG at ss_cold and 500 nA, while DET and VG returned to the same voltages; in the
+quiet frames before and after, the two agreed within 0.1 fC. The lost charge leaves through the
+clamp's body while its drain sits 3 to 4 V above VG, as impact-ionisation current, which is
+strongest at -40 C. (Integrating that spiky source current with the trapezoidal rule instead
+gave a false 1 % loss in the quiet frames as well.) Not changed: a longer or slower clamp costs
+noise and surge voltage, and the row is met at every corner. The rest of the error is the
+figure's own resolution at 100 nA (see Surge charge counted at 500 nA).
+
+Channel transients not converged in the solver's tolerance
+----------------------------------------------------------
+
+Halving the transfer bench's 0.5 ns step limit moved D by up to 0.017 packets at ss_cold,
+against the 0.005 that the channel benches are held to. A one-frame deck at 1 uA and ff_hot
+showed why: with ngspice's default reltol of 1e-3, D read 88.230, 88.215 and 88.151 packets at
+0.5, 0.25 and 0.125 ns, so the step limit was not what set the error. With reltol = 1e-4 the
+same deck read 88.1640 to 88.1644 at 1, 0.5, 0.25 and 0.125 ns, and with 3e-4 it read 88.155 at
+0.5 ns and 88.154 at 0.25 ns. The transfer and surge benches now set reltol = 3e-4, which costs
+about 1.4 times the CPU of the default.

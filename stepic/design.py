@@ -6,6 +6,8 @@ FRAME = FRAME_CYCLES * CLOCK_PERIOD
 
 PACKET_CHARGE = 50e-15
 PACKET_CAPACITANCE = 50e-15
+# the VG copy's hold capacitor (stepic_vgcopy C3, 10 x 10 um MIM)
+HOLD_CAPACITANCE = 200e-15
 FEEDBACK_CAPACITANCE = 200e-15
 
 # follower small-signal gain at tt (buffer block bench); 0.835 to 0.839 over the corners

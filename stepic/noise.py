@@ -89,8 +89,10 @@ def group_densities(spectra):
     return densities, clamp
 
 
-def copy_sampled_electrons(copy_spectra, packets):
-    """The VG copy's own noise at VCOPY, sampled onto the plate once for each packet."""
+def copy_sampled_electrons(copy_spectra, packets, kelvin):
+    """The VG copy's noise sampled onto the plate once for each packet: its devices' noise at
+    VCOPY, and the kT/C that its hold capacitor keeps when the hold switch opens, which .noise
+    does not see because the switch is open in phase 1."""
     frequency = np.real(vector(copy_spectra, "frequency"))
     terms = [name for name in device_terms(copy_spectra)
              if place(name) is not None and place(name)[0] == "xvgcopy"]
@@ -98,6 +100,7 @@ def copy_sampled_electrons(copy_spectra, packets):
         raise WaveformError("no VG copy noise terms at VCOPY")
     spectrum = sum(density(copy_spectra, name) for name in terms)
     variance = float(np.trapezoid(spectrum, frequency))
+    variance += design.BOLTZMANN * kelvin / design.HOLD_CAPACITANCE
     return math.sqrt(packets * variance) * design.PACKET_CAPACITANCE / design.ELECTRON_CHARGE
 
 
@@ -134,7 +137,7 @@ def noise(folder, vdd):
     detector_current = 10e-9
     packets = detector_current * design.FRAME / design.PACKET_CHARGE
     packets_e = figures.packet_electrons(packets, kelvin)
-    copy_e = copy_sampled_electrons(copy_spectra, packets)
+    copy_e = copy_sampled_electrons(copy_spectra, packets, kelvin)
     total = math.sqrt(circuit_e ** 2 + clamp_e ** 2 + packets_e ** 2)
 
     # the VG copy's sampled term is outside the row's figure, so it is added only to the next one

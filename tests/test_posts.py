@@ -161,8 +161,9 @@ def test_noise_known_answer(environment):
 def test_noise_copy_sampled_known_answer(environment):
     frequency = noise_files(environment, GROUP_DENSITIES, copy_density=1e-18)
     result = figures_of(posts.noise(environment, 1.8))
-    # 0.8 packets a frame at 10 nA, each sampling the copy's whole variance onto 50 fF
-    variance = 1e-18 * (frequency[-1] - frequency[0])
+    # 0.8 packets a frame at 10 nA, each sampling the copy's whole variance and the hold's kT/C
+    # onto 50 fF
+    variance = 1e-18 * (frequency[-1] - frequency[0]) + 1.380649e-23 * 300.15 / 200e-15
     expected = math.sqrt(0.8 * variance) * 50e-15 / design.ELECTRON_CHARGE
     assert result["noise_copy_sampled_e"] == pytest.approx(expected, rel=1e-3)
     assert result["noise_with_copy_e"] == pytest.approx(math.hypot(result["noise_e"], expected))

@@ -9,6 +9,7 @@ rbias 0 ibuf 10meg
 cres res 0 1p
 
 .control
+set num_threads=1
 dc vout 0.50 1.15 0.01
 let gain = deriv(v(res))
 meas dc res_low find v(res) at=0.50

@@ -13,6 +13,7 @@ vsurge det2 0 {vdet}
 isink vg2 0 1u
 
 .control
+set num_threads=1
 op
 let r = 0.01 / abs(i(vdet))
 echo "r_triode_ohm = $&r"

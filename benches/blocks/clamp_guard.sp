@@ -19,6 +19,7 @@ vsense vg sink_drain 0
 xsink sink_drain sink_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
+set num_threads=1
 save v(vg) v(det) i(vsense)
 tran 10n 40u
 meas tran vg_peak_v max v(vg) from=1u to=40u

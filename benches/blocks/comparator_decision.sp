@@ -22,6 +22,7 @@ cdec dec 0 5f
 .save v(dec) v(clk) i(vsupply)
 
 .control
+set num_threads=1
 run
 
 * rising clk edges at 220, 340, 380 and 420 ns

@@ -19,6 +19,7 @@ cdec dec 0 5f
 .save v(out)
 
 .control
+set num_threads=1
 run
 let worst = 0
 foreach start 140 340 540

@@ -22,6 +22,7 @@ cdec dec 0 5f
 .save v(dec) v(out)
 
 .control
+set num_threads=1
 run
 
 * the trip lies between the edge that flipped DEC and the one before it

@@ -13,6 +13,7 @@ rrst_open rst 0 1k
 .ic v(out2)=1.15
 
 .control
+set num_threads=1
 dc vout 0.50 1.15 0.65
 let leak = abs(i(vvg)) * 1e9
 meas dc leak_low find leak at=0.50

@@ -61,6 +61,7 @@ cac_ol vg_ol 0 1
 cout_ol out_ol 0 200f
 
 .control
+set num_threads=1
 save vg vcm out outa i(vloop) out_light outa_light i(vloop_light) out_ol vsup#branch
 op
 let supply = -i(vsup)*1e6

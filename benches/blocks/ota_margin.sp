@@ -26,6 +26,7 @@ vrefp vrefps 0 1.0
 rrefp vrefps pkb 100
 
 .control
+set num_threads=1
 save out outa i(vloop)
 ac dec 40 1k 10g
 let tv = -v(outa)/v(out)

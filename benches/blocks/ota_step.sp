@@ -31,6 +31,7 @@ vstep steps 0 pwl(0 1.0 5n 1.0 5.2n 0)
 rstep steps pkb 100
 
 .control
+set num_threads=1
 save vg
 tran 5p 105n 0 20p
 meas tran vg_rest find v(vg) at=4.9n

@@ -18,6 +18,7 @@ cac vg 0 1
 cout out 0 200f
 
 .control
+set num_threads=1
 save out
 let gain_min_db = 1000
 let sat_margin = 1

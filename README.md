@@ -15,8 +15,8 @@ afterwards.
       detector         |    +----[Cfb, RST]---+                          |
       (bench)          |                      +---[SF buffer]--- RES o   |
                        |                                                 |
-                       +--[VG copy]-- VCOPY                              |
-                       |                |                                |
+                       +--[VG copy, hold]-- VCOPY                        |
+                       |                      |                          |
                        +---[packet: MIM and switches]<--PH1,PH2--[phases: CLKD, FIRE latch]<+
                             VREFP VREFN                           CLK FIRE_EN     |
                                                                                   +--- FIRE o
@@ -25,7 +25,8 @@ afterwards.
 The integrator output OUT ramps down as current arrives. At each rising CLK edge the
 comparator decides whether OUT is below VTH, and if so the phase generator raises FIRE and the
 packet cell removes (VREFP - VREFN) x 50 fF from the virtual ground, with its top plate
-recharged to VCOPY, a copy of VG. The frame result in packets is
+recharged to VCOPY, the level that VG had when the plate last left it. The frame result in
+packets is
 
     D = N + (RES at the frame start - RES at the frame end) / RESIDUE_STEP
 
