@@ -160,6 +160,12 @@ and the VG copy (150). Both lie outside this block, so the budget holds only if 
 attempts on the amplifier alone, recorded in the design failures, left the row at 845
 electrons. The design that meets every other row is the one drawn.
 
+The table above predates the held VG copy. With the hold, the copy's input no longer sits on VG
+in phase 1, and the CI run (``signoff run signoff/stepic.toml``, extracted core) reads 668, 520
+and 827 electrons at tt, ss_cold and ff_hot for the row. The copy's sampled term, now with the
+hold's kT/C, reads 210, 196 and 236 electrons, mostly the noise of its output stage and mirror at
+VCOPY (M8, M7, M6 and M9), so the figure with the copy is 700, 556 and 860 electrons.
+
 Layout
 ~~~~~~
 
@@ -356,11 +362,12 @@ supply current with the bias follower      71       62       73
 VG rests at VCM (0.55 V) and is back there when the plate leaves it, so 0.45 V is never a held
 level in normal operation; at ff_hot the load's output conductance moves the copy 2.1 mV there.
 
-The hold capacitor sits on VG through the switch during phase 2. It deepens VG's load, so the
-packet's dip at VG falls from 73 to 58 mV and VG takes 14.5 ns rather than 11 ns to come within
-5 mV at tt (settle bench). When the switches open at the end of phase 2 they step VG by about
-3 mV, and vg_settle now reads the time of that edge, 17.4 to 19.0 ns over the corners and
-temperatures, against 35 ns (12.8 to 15.0 ns before the hold).
+The hold capacitor and the copy's input pair sit on VG through the switch during phase 2. They
+deepen VG's load, so the packet's dip at VG falls from 73 to 57 mV and VG takes 15 ns rather than
+11 ns to come within 5 mV at tt (settle bench). When the switches open at the end of phase 2 they
+kick VG by about 3 mV for a moment, which takes it past the 5 mV band, so vg_settle now reads the
+time of that edge: 17.4 to 19.0 ns over the corners and temperatures in the CI run, against 35 ns
+(12.8 to 15.0 ns before the hold).
 
 Packet figures
 ~~~~~~~~~~~~~~
@@ -514,14 +521,16 @@ latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER -
 Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
                        (% FS)
 ====================== ============ =========== ============================
-sf_cold_low            0.079        0.106       0
+sf_cold_low            0.053        0.080       0
 ff_hot_low             0.069        0.070       0
 ff_hot_passives_high   0.060        0.084       0
 ====================== ============ =========== ============================
 
-The sf_cold_low figures come from the bench with its breakpoints around CLKD (see Integration
-of the channel benches). ff_hot_low and ff_hot_passives_high were run before those breakpoints
-were added. The crossed configuration holds fire_dec_transfer and inl at sf_cold_low.
+The sf_cold_low figures come from the CI run of the crossed configuration, on the final design
+with the breakpoints around CLKD and reltol 3e-4 (see Integration of the channel benches).
+ff_hot_low and ff_hot_passives_high were run before the breakpoints, the tolerance and the held
+VG copy, and were not run again. The crossed configuration holds fire_dec_transfer and inl at
+sf_cold_low.
 
 Integration of the channel benches
 ----------------------------------

@@ -243,9 +243,10 @@ the copy was right and the level it copied was not.
 Fix: the VG copy now holds VG as it was when the plate left it. A hold switch on the plate's
 own phase 2 joins VG to a 200 fF hold capacitor, and the follower copies the held level. Over a
 recovery the second term then sums to VG at the last packet less VG at the first, zero once the
-channel is back at rest. Surge bench, extracted core, after the fix: 0.39 % FS at tt, 0.78 at
-ss_cold and 0.17 at ff_hot at 100 nA; 0.56, 0.54 and 0.30 % FS at 500 nA (before the final
-follower sizes below; the CI run's figures are in the README). The figure's own resolution is
+channel is back at rest. Surge bench, extracted core, final design, in the CI run: 0.39 % FS at
+tt, 0.94 at ss_cold and 0.37 at ff_hot at 100 nA; 0.57, 0.72 and 0.30 % FS at 500 nA. Now the
+count falls short of the charge rather than above it (see Surge charge lost in the clamp).
+The figure's own resolution is
 about 0.4 % FS at 100 nA: the post takes the packet's size from the one 4 us frame before the
 surge, where the residue's few hundredths of a packet weigh against only 7 to 9 packets.
 

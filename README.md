@@ -37,32 +37,33 @@ where N is the number of FIRE samples in the frame and RESIDUE_STEP is 0.2095 V.
 
 The clamp, the amplifier and the packet capacitor with its switches are drawn in Magic, and
 every channel bench simulates their extracted netlists (capacitance only); the other blocks
-are schematics with estimated wire loads. That mix is called the extracted core below. Each
-figure was made by `signoff sim signoff/stepic.toml BENCH --corner CORNER --samples 0` (with
-`--samples 5` for mismatch) on the committed design, with the fixed seeds that signoff
-supplies. CI reruns every row with `signoff run`. The worst value over the temperatures -40, 27
-and 85 C is given where the row asks for them.
+are schematics with estimated wire loads. That mix is called the extracted core below. Every
+figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 1c925e4
+(`signoff run signoff/stepic.toml`, with the fixed seeds that signoff supplies). The worst value over the temperatures -40, 27 and 85 C is given where the row asks
+for them.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.094 | 0.152 | 0.058 | extracted core | transfer |
-| inl | endpoint INL, five currents (% FS) | 1.0 | 0.124 | 0.224 | 0.073 | extracted core | transfer |
-| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | 0.239 | | extracted core | transfer, 5 samples, from `signoff run signoff/stepic.toml` in `.ci/run` |
-| power | power at 500 nA (mW) | 1.5 | 0.304 | | | extracted core | transfer |
-| vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 13.6 | 15.0 | 12.8 | extracted core | settle |
-| phase_margin | integrator loop phase margin (deg) | 55 min | 79.7 | 80.9 | 78.6 | extracted core | loop |
-| surge_input | highest VG through the surge (V) | 1.3 | 0.887 | 0.776 | 0.988 | extracted core | surge |
-| surge_recovery | counting correct again at 100 nA (us) | 2.0 | 0.92 | 0.76 | 1.16 | extracted core | surge |
-| surge_charge | surge charge counted, error at 100 nA (% FS) | 1.0 | 0.51 | 0.27 | **1.20** | extracted core | surge |
-| surge_charge_high | the same at 500 nA (% FS) | 1.0 | **1.24** | 0.83 | **1.87** | extracted core | surge, `idet=500n` |
+| count_tt, count | frame error, gain through zero (% FS) | 1.0 | 0.051 | 0.066 | 0.049 | extracted core | transfer |
+| inl | endpoint INL, five currents (% FS) | 1.0 | 0.078 | 0.079 | 0.062 | extracted core | transfer |
+| inl_mismatch | endpoint INL, worst of 5 samples (% FS) | 1.0 | | 0.081 | | extracted core | transfer, 5 samples |
+| power | power at 500 nA (mW) | 1.5 | 0.309 | | | extracted core | transfer |
+| vg_settle | VG within 5 mV after a packet at 1 uA (ns) | 35 | 18.6 | 18.9 | 19.0 | extracted core | settle |
+| phase_margin | integrator loop phase margin (deg) | 55 min | 78.2 | 78.6 | 77.9 | extracted core | loop |
+| surge_input | highest VG through the surge (V) | 1.3 | 0.887 | 0.777 | 0.989 | extracted core | surge |
+| surge_recovery | counting correct again at 100 nA (us) | 2.0 | 0.96 | 0.76 | 1.16 | extracted core | surge |
+| surge_charge | surge charge counted, error at 100 nA (% FS) | 1.0 | 0.39 | 0.94 | 0.37 | extracted core | surge |
+| surge_charge_high | the same at 500 nA (% FS) | 1.0 | 0.57 | 0.72 | 0.30 | extracted core | surge, `idet=500n` |
 | fire_dec_transfer, _settle, _surge | cycles with FIRE unlike DEC | 0 | 0 | 0 | 0 | extracted core | transfer, settle, surge |
-| noise (stretch) | input noise per frame at 10 nA (e- rms) | 500 | **703** | **545** | **874** | extracted core | noise |
+| noise (stretch) | input noise per frame at 10 nA (e- rms) | 500 | **668** | **520** | **827** | extracted core | noise |
 | packet_trim | packet charge with VREFP set once (fC) | 49 to 51 at tt | **52.6** | | | extracted core | packet_charge |
 
 Figures in bold miss their limit and stand in the pending list with their reasons.
 
 surge_charge and surge_charge_high are rows of the project's own configuration: D from before
 the surge to the end of the record, against the charge delivered into DET, at 100 and 500 nA.
+At ss_cold most of what is left is surge charge that the clamp passes to its body as
+impact-ionisation current (about 29 fC of 1.1 pC), described in the design failures.
 The noise figure is an estimate from `.noise`, shaped by the frame's two-sample difference,
 plus 2kT x 50 fF for each packet of the frame. The bench replaces the clamp's term with 4kT/Ron
 from its operating point, because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully
@@ -85,10 +86,10 @@ skewed processes, and passives at the opposite extreme.
 
 | Block | Area (um2) | Budget | DRC | LVS | Row on the block alone (extracted) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| stepic_clamp | 70.6 | 600 | 0 errors | match | VG with DET at 5 V, 10 nA drawn (V, at most 1.2) | 1.035 | 0.890 | 1.164 | `signoff run signoff/stepic_clamp.toml` |
-| stepic_ota | 2130 | 4000 | 0 errors | match | loop phase margin at full load (deg, at least 65) | 75.1 | 74.7 | 75.3 | `signoff run signoff/stepic_ota.toml` |
-| stepic_packet | 171 | 800 | 0 errors | match | packet charge, MIM counted once (fC, 49 to 51 at tt) | 50.0 | | | `signoff sim signoff/stepic_packet.toml plate --corner tt` |
-| stepic_packet | | | | | packet charge as extracted (fC, 49 to 51 at tt, at least 42) | 52.6 | 60.5 | 45.4 | `signoff sim signoff/stepic.toml packet_charge --samples 0` |
+| stepic_clamp | 70.6 | 600 | 0 errors | match | VG with DET at 5 V, 10 nA drawn (V, at most 1.2) | 1.035 | 0.890 | 1.164 | `signoff run signoff/stepic_clamp.toml` (CI) |
+| stepic_ota | 2130 | 4000 | 0 errors | match | loop phase margin at full load (deg, at least 65) | 75.1 | 74.7 | 75.3 | `signoff run signoff/stepic_ota.toml` (CI) |
+| stepic_packet | 171 | 800 | 0 errors | match | packet charge, MIM counted once (fC, 49 to 51 at tt) | 50.0 | | | `signoff run signoff/stepic_packet.toml` (CI), row packet_trim_plate |
+| stepic_packet | | | | | packet charge as extracted (fC, 49 to 51 at tt, at least 42) | 52.6 | 60.5 | 45.2 | `signoff run signoff/stepic_packet.toml` (CI) |
 
 Pictures of the three layouts, made by `make pictures` (doc/plots/layout_png.py), are
 doc/stepic_clamp_layout.png, doc/stepic_ota_layout.png and doc/stepic_packet_layout.png.
@@ -108,14 +109,18 @@ signed off.
 
 `make sim` builds the netlists and the layouts and prints D for each frame with the transfer
 figures. `make test` runs the measurement tests and then `signoff run` on every configuration
-in signoff/. CI runs `.ci/run`, which installs what is missing, calls `make test` and prints
-signoff/pending. `make crossed` runs every block bench at the crossing corners, outside CI,
-and `make pictures` redraws the layout pictures.
+in signoff/: the main configuration on all cores, with its log printed when it ends, and the
+block and crossed configurations one after another on two more cores beside it. CI runs
+`.ci/run`, which installs what is missing, calls `make test` and prints signoff/pending.
+`make crossed` runs every block bench at the crossing corners, outside CI, and `make pictures`
+redraws the layout pictures.
 
-With the 0.5 ns step limit and the breakpoints around CLKD, one transfer run (21 us of channel
-transient) took 8 to 13 minutes of wall time at tt, ss_cold and ff_hot, run by `signoff sim
-signoff/stepic.toml transfer --corner CORNER --samples 0` while 8 to 15 other simulations shared
-the eight cores. No run was timed on an idle machine.
+With the 0.5 ns step limit, reltol 3e-4 and the breakpoints around CLKD, one transfer run (21 us
+of channel transient) took about 7.5 minutes of wall time at tt, ss_cold and ff_hot while six
+ran side by side on the eight cores (`signoff sim signoff/stepic.toml transfer --corner
+ss_cold,tt,ff_hot --samples 0 --at step_limit=0.5n,0.25n -j 6`). The whole of `.ci/run` took
+21.8 minutes on the eight cores, the main configuration's spec check 16.7 of them. No run was
+timed on an idle machine.
 
 ## Layout of the repository
 
