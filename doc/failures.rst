@@ -206,7 +206,9 @@ With a 32/1 um input pair in the copy, vg_settle grew from 11 to 24 ns at tt (se
 When the plate's return kicks VCOPY in phase 1, the copy's tail node moves and couples into VG
 through the gate of the input device on VG, 22 ns after the packet. The pair was narrowed to
 16/1 um and its VG input now reaches the gate through 20 kohm of res_high_po with 50 fF of MIM
-to VSS. vg_settle is back to 10 to 14 ns at tt.
+to VSS. vg_settle is back to 10 to 14 ns at tt. The held copy later replaced both: its hold
+switch is open in phase 1, so the tail's kick cannot reach VG, and its pair is 32/1 um again
+(see Held copy slow at high VG at a crossing).
 
 Loop bench operating point lost at 85 C
 ---------------------------------------
