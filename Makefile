@@ -53,13 +53,14 @@ pytest:
 # the main configuration runs on every core with its log kept until it ends; the block and
 # crossed configurations run one after another on two more cores beside it
 MAIN_CONFIG := signoff/stepic.toml
+MAIN_LOG := build/logs/$(basename $(notdir $(MAIN_CONFIG))).log
 
 signoff: netlists layout
 	@mkdir -p build/logs; status=0; \
-	signoff run $(MAIN_CONFIG) >build/logs/stepic.log 2>&1 & main=$$!; \
+	signoff run $(MAIN_CONFIG) >$(MAIN_LOG) 2>&1 & main=$$!; \
 	for config in $(filter-out $(MAIN_CONFIG) $(LIMITS),$(CONFIGS)); do \
 	  echo "signoff run $$config"; signoff run -j 2 $$config || status=1; done; \
-	wait $$main || status=1; echo "signoff run $(MAIN_CONFIG)"; cat build/logs/stepic.log; \
+	wait $$main || status=1; echo "signoff run $(MAIN_CONFIG)"; cat $(MAIN_LOG); \
 	exit $$status
 
 test: pytest signoff

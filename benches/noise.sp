@@ -3,7 +3,8 @@
 * replaces the clamp's term with 4kT/Ron through the clamp-to-RES transimpedance of an AC run.
 * The VG copy's own noise is sampled onto the packet's top plate at the end of phase 1, which
 * .noise does not see. A second .noise run reads its devices' density at VCOPY, with the plate
-* on VCOPY as in phase 1, and the post takes the integrated variance as the sampled one.
+* on VCOPY as in phase 1, and the post takes the integrated variance as the sampled one, plus
+* the kT/C of the copy's hold capacitor, whose switch is open in this run.
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 

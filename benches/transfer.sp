@@ -20,7 +20,7 @@ cdetector det_pin 0 200f
 * gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
 * across the internal CLKD edge flipped the FIRE latch at the cold corners. With the default
 * reltol of 1e-3, D at 1 uA moved by up to 0.07 packets between step limits; 3e-4 holds it
-* within 0.001 packets when the limit is halved
+* within 0.0024 packets when the limit is halved
 .options method=gear reltol=3e-4
 .param step_limit=0.5n
 .csparam step_limit={step_limit}

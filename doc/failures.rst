@@ -271,7 +271,8 @@ quiet cycle it sat 2 mV above VG. Widening the tail and its mirror alone (32/2 u
 0.121 fC. Widening the pair to 32/1 um as well gave 0.042 fC but cut the copy's phase margin to
 54.7 degrees at ss_hot_low; a 200 fF Miller capacitor restored 65.7 degrees but slowed the copy
 back to 0.094 fC. The copy now has the 32/1 um pair, a 32/2 um tail, a 173 fF Miller capacitor
-and 8.6 kohm in series with it: 0.071 fC at sf_cold_low, 65.2 degrees at ss_hot_low.
+and 8.6 kohm in series with it: 0.071 fC at sf_cold_low and 65.2 degrees at ss_hot_low with the
+96/2 um load of that step (0.070 fC and 67.2 degrees with the final load, CI run).
 
 Load of the VG copy riding on its bias line
 -------------------------------------------

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l6 lab=PBIAS}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l7 lab=PBIAS}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
-T {pmos bias diode, w/l 8 so the tail and the load saturate at about 0.15 v} 120 150 0 0 0.2 0.2 {}
+T {pmos bias diode, w/l 8, twice the first cut, so the tail and the load saturate at a lower voltage} 120 150 0 0 0.2 0.2 {}
 T {input stage} 420 -75 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=2 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 620 770 0 1 {name=l29 lab=VG}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l30 lab=VGF}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l31 lab=PH2}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l49 lab=VSS}
-T {hold switch, on with the top plate's own phase 2, so vgf keeps vg as the plate left it; twice the dummy's width} 720 790 0 0 0.2 0.2 {}
+T {hold switch, on with the top plate's own phase 2, so vgf keeps vg as the plate left it; 0.84 um settles the hold to vg within phase 2} 720 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 960 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l50 lab=VGF}
 C {devices/lab_pin.sym} 620 990 0 1 {name=l51 lab=VG}
@@ -106,7 +106,7 @@ T {about 8.6 kohm, above 1/gm of m8, puts the miller zero in the left half plane
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=XZ}
 C {devices/lab_pin.sym} 1800 190 0 0 {name=l46 lab=VCOPY}
-T {173 ff miller capacitor sets the loop unity gain near 50 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
+T {173 ff miller capacitor sets the loop unity gain near 60 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 290 0 0 {name=l47 lab=VCOPY}
 C {devices/lab_pin.sym} 1800 350 0 0 {name=l48 lab=VSS}
