@@ -9,6 +9,8 @@ vclk clk_src 0 0
 rclk clk_src clk_pin 50
 vrst rst_src 0 0
 rrst rst_src rst_pin 1k
+vfire_en fire_en_src 0 {vdd}
+rfire_en fire_en_src fire_en_pin 1k
 cdetector det_pin 0 200f
 
 * operating point only: 100 Mohm across Cfb with 2.5 nA drawn from VG puts OUT near 0.80 V,

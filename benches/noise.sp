@@ -15,6 +15,8 @@ vclk clk_src 0 0
 rclk clk_src clk_pin 50
 vrst rst_src 0 0
 rrst rst_src rst_pin 1k
+vfire_en fire_en_src 0 {vdd}
+rfire_en fire_en_src fire_en_pin 1k
 idetector 0 det_pin dc 10n ac 1
 cdetector det_pin 0 200f
 

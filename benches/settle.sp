@@ -9,6 +9,8 @@ vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
 rclk clk_src clk_pin 50
 vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 rrst rst_src rst_pin 1k
+vfire_en fire_en_src 0 {vdd}
+rfire_en fire_en_src fire_en_pin 1k
 
 idetector 0 det_src 1u
 vdetector det_src det_pin 0

@@ -1,4 +1,4 @@
-* stepic transfer: one start-up, then one frame each at 10, 100, 500, 750 and 1000 nA
+* stepic transfer: one start-up, then one frame each at 10, 100, 500, 750 and 1000 nA, framed by the controller
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
@@ -8,8 +8,27 @@ xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin c
 * clock edges at 10.1 ns + k x 40 ns, frames start at edge 25 (1010.1 ns)
 vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
 rclk clk_src clk_pin 50
-vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
-rrst rst_src rst_pin 1k
+
+* frame controller in Icarus between bridges. The bridges and the cosimulation add 0.36 ns in
+* all, near the kit's flip-flop clock-to-output delay, where XSPICE's defaults would add 3 ns
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/stepic_frame.vvp"]
++ delay=0.3n
+vlogic logic_vdd 0 {vdd}
+vrst_n rst_n 0 pwl(0 0 610n 0 610.2n {vdd})
+ato_logic [clk_pin rst_n fire_pin] [clk_d rst_n_d fire_d] to_logic
+acontroller [clk_d rst_n_d fire_d]
++ [count6_d count5_d count4_d count3_d count2_d count1_d count0_d frame_d sample_d int_reset_d fire_en_d]
++ controller
+afrom_logic [count6_d count5_d count4_d count3_d count2_d count1_d count0_d frame_d sample_d
++ int_reset_d fire_en_d] [count6 count5 count4 count3 count2 count1 count0 frame residue_sample
++ int_reset fire_en] from_logic
+
+* non-inverting kit buffers into RST and FIRE_EN
+xbuffer_rst int_reset 0 0 logic_vdd logic_vdd rst_pin sky130_fd_sc_hd__buf_2
+xbuffer_fire_en fire_en 0 0 logic_vdd logic_vdd fire_en_pin sky130_fd_sc_hd__buf_2
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * detector, stepping at the frame boundaries
 idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
@@ -39,13 +58,15 @@ rguard_c guard_c 0 1k
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(vdd_src) i(vsupply) v(vclamp_src) i(vclamp)
 + v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
-+ v(fire_en_src) i(vfire_en) v(clk_src) i(vclk) v(rst_src) i(vrst)
++ v(clk_src) i(vclk) v(fire_en_pin) v(frame) v(count6) v(count5) v(count4) v(count3) v(count2)
++ v(count1) v(count0)
 tran 1n 21.02u 0 $&step_limit
 let power = -v(vdd_src)*i(vsupply) - v(vclamp_src)*i(vclamp) - v(vcm_src)*i(vcm)
 + - v(vth_src)*i(vth) - v(vrefp_src)*i(vrefp) + 10u*v(ibias_pin) + 10u*v(ibuf_pin)
-+ - v(fire_en_src)*i(vfire_en) - v(clk_src)*i(vclk) - v(rst_src)*i(vrst)
++ - v(clk_src)*i(vclk)
 set filetype=binary
 write transfer.raw v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) power
++ v(fire_en_pin) v(frame) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 
 .end
