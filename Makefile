@@ -36,6 +36,15 @@ pictures: layout
 	@set -e; for script in $(wildcard layout/*.tcl); do \
 	  $(PICTURE_PYTHON) doc/plots/layout_png.py $$(basename $$script .tcl); done
 
+# the datasheet's plots under doc/, from the benches' folders of a signoff run of the main
+# configuration; PLOT_RUN may name several runs, searched in order
+PLOT_RUN ?= build/signoff/stepic
+
+.PHONY: plots
+plots: layout
+	$(PYTHON) doc/plots/curves.py $(foreach run,$(PLOT_RUN),--run $(run)) \
+	  --layout-python $(PICTURE_PYTHON)
+
 sim: netlists layout
 	signoff sim signoff/stepic.toml transfer --corner tt
 

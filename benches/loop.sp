@@ -49,6 +49,8 @@ let dc_db = loop_db[0]
 echo "phase_margin_deg = $&margin"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_gain_db = $&dc_db"
+set filetype=binary
+write loop.raw loop_db loop_phase
 op
 let out_v = v(out)
 echo "out_op_v = $&out_v"

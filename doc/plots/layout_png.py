@@ -79,7 +79,8 @@ def main():
     view.zoom_box(box)
     height = max(1, round(args.size * box.height() / box.width()))
     view.save_image(out, args.size, height)
-    print(f"wrote {out}")
+    size = cell.dbbox()
+    print(f"wrote {out}, {args.cell} {size.width():.3f} x {size.height():.3f} um")
 
 
 if __name__ == "__main__":

@@ -115,6 +115,15 @@ block and crossed configurations one after another on two more cores beside it. 
 `make crossed` runs every block bench at the crossing corners, outside CI, and `make pictures`
 redraws the layout pictures.
 
+`make plots` draws the datasheet's curves (doc/plots/curves.py) from the run folders that the
+last `signoff run signoff/stepic.toml` left under build/signoff/stepic: D and INL against current
+with the model's sweep, VG settling after a packet, the integrator loop gain at the three
+corners and the surge with its recovery, and a picture of the three drawn blocks. Each picture
+names in its footer and in its PNG text the script, the run and the folders it was drawn from.
+The script recomputes the figures it marks (phase margin, settling time, INL, recovery time)
+and fails if they differ from the ones the benches printed, or if a file it needs is missing.
+`make plots PLOT_RUN="DIR ..."` draws from other runs, such as those of `signoff sim`.
+
 With the 0.5 ns step limit, reltol 3e-4 and the breakpoints around CLKD, one transfer run (21 us
 of channel transient) took about 7.5 minutes of wall time at tt, ss_cold and ff_hot while six
 ran side by side on the eight cores (`signoff sim signoff/stepic.toml transfer --corner
