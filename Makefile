@@ -47,6 +47,14 @@ crossed: netlists layout
 	printf '%s\n' $(CROSSED_BENCHES) | xargs -I{} sh -c \
 	  'signoff sim signoff/stepic_crossed.toml {} --samples 0 >build/crossed/{}.log 2>&1'
 
+# frame controller: the Icarus benches, and the OpenROAD flow with its own timing
+.PHONY: logic flow
+logic:
+	bash tb/run.sh build/logic
+
+flow:
+	bash flow/run.sh build/flow
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

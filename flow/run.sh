@@ -37,7 +37,7 @@ done
 
 # violations
 route=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n 1 | grep -o '[0-9]*$' || true)
-antenna=$(grep -o 'Found [0-9]* net violations' "$reports/drt_antennas.log" | tail -n 1 | grep -o '[0-9]\+' || true)
+antenna=$(grep -o 'ANT-0002\] Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 1 | grep -o ' [0-9]\+ ' | tr -d ' ' || true)
 drc=$(cat "$reports/6_drc_count.rpt" 2>/dev/null || true)
 if [[ -z $route || -z $antenna || ! $drc =~ ^[0-9]+$ ]] || ! grep -q '</report-database>' "$reports/6_drc.lyrdb"; then
   echo "flow: routing, antenna or DRC report missing or unread" >&2
@@ -45,21 +45,22 @@ if [[ -z $route || -z $antenna || ! $drc =~ ^[0-9]+$ ]] || ! grep -q '</report-d
 fi
 echo "routing violations $route, antenna violations $antenna, DRC deck violations $drc"
 
-# timing at each corner with its own residue_sample budget
+# Timing at both ends of temperature for each corner, because the residue_sample path is
+# slower at -40 C than at 100 C on the slow Liberty. Each corner has its own residue_sample budget.
 setup=""
 hold=""
-for corner in slow:ss_100C_1v60:3.2 fast:ff_n40C_1v95:1.5; do
+for corner in slow:ss_100C_1v60:3.2 slow:ss_n40C_1v60:3.2 fast:ff_n40C_1v95:1.5 fast:ff_100C_1v95:1.5; do
   IFS=: read -r name lib budget <<<"$corner"
-  log=$work/sta_$name.log
+  log=$work/sta_$lib.log
   if ! FLOW_RESULTS=$results FLOW_SDC=$root/flow/stepic_frame.sdc RESIDUE_BUDGET_NS=$budget \
       CORNER_LIB=$lib_dir/sky130_fd_sc_hd__$lib.lib sta -no_splash -exit "$root/flow/sta.tcl" >"$log" 2>&1; then
     tail -n 20 "$log" >&2
-    echo "flow: timing at $name failed" >&2
+    echo "flow: timing at $lib failed" >&2
     exit 1
   fi
   if grep -q -E '^(Error|Warning)' "$log"; then
     grep -E '^(Error|Warning)' "$log" >&2
-    echo "flow: timing at $name has errors or warnings, log in $log" >&2
+    echo "flow: timing at $lib has errors or warnings, log in $log" >&2
     exit 1
   fi
   corner_setup=$(awk '/^worst setup -?[0-9.]+$/ {print $3}' "$log")
@@ -68,7 +69,7 @@ for corner in slow:ss_100C_1v60:3.2 fast:ff_n40C_1v95:1.5; do
     echo "flow: no slack in $log" >&2
     exit 1
   fi
-  echo "$name corner ($lib): setup slack $corner_setup ns, hold slack $corner_hold ns"
+  echo "$name corner, $lib: setup slack $corner_setup ns, hold slack $corner_hold ns"
   setup+="$corner_setup "
   hold+="$corner_hold "
 done

@@ -21,8 +21,8 @@ module stepic_frame (
 
   wire last_cycle = running && cycle == 7'(FrameCycles - 1);
 
-  // Every register but settle[0] holds its reset value while rst_n is released, so rst_n
-  // needs no synchroniser of its own: settle[0] is the only one that can go metastable.
+  // Every register but settle[0] holds its reset value while rst_n is released, so only
+  // settle[0] can go metastable, and rst_n needs no synchroniser.
 
   // reset sequence, on the falling edge
   always @(negedge clk or negedge rst_n)

@@ -96,7 +96,7 @@ module stepic_frame_tb;
   endfunction
 
   // checks
-  task automatic fail(input [8*16-1:0] name, input integer got, input integer want);
+  task automatic fail(input [8*24-1:0] name, input integer got, input integer want);
     begin
       failures = failures + 1;
       if (failures <= 20)
@@ -121,10 +121,10 @@ module stepic_frame_tb;
 
   // edge of each output
   always @(int_reset or fire_en)
-    if (rst_n === 1'b1 && clk !== 1'b0) fail("edge of reset", clk, 0);
+    if (rst_n === 1'b1 && clk !== 1'b0) fail("int_reset/fire_en edge", clk, 0);
 
   always @(count or frame or residue_sample)
-    if (rst_n === 1'b1 && clk !== 1'b1) fail("edge of frame", clk, 1);
+    if (rst_n === 1'b1 && clk !== 1'b1) fail("count/frame/residue edge", clk, 1);
 
   // forced fire, changing 3 ns after the rising edge as the channel's does
   always @(posedge clk) begin

@@ -101,7 +101,8 @@ Figures not yet met, rows without a bench and parts not built are listed in
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, GNU
 make, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off
-tool. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
+tool. The frame controller also needs Icarus Verilog, Yosys, and OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD, OpenSTA and KLayout. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
 signed off.
 
     python3 -m pip install -r requirements.txt && make sim    # main job: transfer bench at tt
@@ -113,7 +114,9 @@ in signoff/: the main configuration on all cores, with its log printed when it e
 block and crossed configurations one after another on two more cores beside it. CI runs
 `.ci/run`, which installs what is missing, calls `make test` and prints signoff/pending.
 `make crossed` runs every block bench at the crossing corners, outside CI, and `make pictures`
-redraws the layout pictures.
+redraws the layout pictures. `make logic` runs the frame controller's testbench and reset test
+in Icarus, and `make flow` places and routes the controller in build/flow and prints its
+violations and slack.
 
 With the 0.5 ns step limit, reltol 3e-4 and the breakpoints around CLKD, one transfer run (21 us
 of channel transient) took about 7.5 minutes of wall time at tt, ss_cold and ff_hot while six
@@ -132,6 +135,9 @@ timed on an idle machine.
 | benches/ | channel benches (transfer, settle, loop, surge, noise) and their pin fixture |
 | benches/blocks/ | block benches |
 | stepic/ | measurement code for the channel benches and the packet stand-in |
+| rtl/ | the frame controller in SystemVerilog |
+| tb/ | the frame controller's testbench and reset test, run by tb/run.sh |
+| flow/ | the frame controller's OpenROAD flow script, settings and constraints |
 | tests/ | pytest tests, and planted faults under tests/faults |
 | signoff/ | the main configuration, one for each drawn block, the crossing corners, the locked limits and the pending list |
 | doc/ | block reference, frame controller, design review, design failures and layout pictures (doc/plots makes them) |
