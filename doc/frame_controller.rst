@@ -152,7 +152,7 @@ rising edge. The logic bench fails on it from the first reset on.
 ============================ ===== ======
 Figure (logic bench)         RTL   gates
 ============================ ===== ======
-failures (of 8416 checks)    0     0
+failures (of 8418 checks)    0     0
 unknown_outputs (of 11 bits) 0     0
 ============================ ===== ======
 
@@ -191,9 +191,9 @@ The residue_sample budgets are CLKD's delay after CLK (3.67 ns at ss_cold, 1.91 
 ff_hot) less 0.4 ns for the pin buffer and the sampler's switch. Note that CLKD has been
 simulated only at the channel's three corners, so the slow budget at 100 C rests on ss_cold.
 
-The figures come from ``signoff sim signoff/stepic.toml flow --corner tt`` on the RTL of the
-commit that added this text (the logic has not changed since commit 96d03f6), with two cores
-while other simulations shared the machine.
+The figures come from ``signoff sim signoff/stepic.toml flow --corner tt`` on commit a19ec72,
+with two cores while other simulations shared the machine. An earlier run with the same
+RTL and settings gave the same figures.
 
 ================================ =========== =========== =========== ===========
 Figure (flow)                    ss_100C     ss_n40C     ff_n40C     ff_100C
@@ -212,5 +212,5 @@ Figure (flow)                             Value
 violations (routing, antenna, DRC deck)   0
 cells (33 registers, 47 repair buffers)   157, without fill and taps
 design area, core utilisation             1983 um2, 58 %
-run time                                  3.6 minutes (flow steps 68 s)
+run time                                  2.3 minutes (flow steps 79 s)
 ========================================= ==============================

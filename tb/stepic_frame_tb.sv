@@ -172,6 +172,25 @@ module stepic_frame_tb;
     end
   endtask
 
+  task automatic reset_in_frame(input integer cycles, input real fall, input real rise);
+    begin
+      repeat (cycles) @(posedge clk);
+      #fall rst_n = 1'b0;
+      #1 check_outputs;
+      repeat (3) @(posedge clk);
+      #rise rst_n = 1'b1;
+    end
+  endtask
+
+  task automatic forced_case(input integer source, input real offset);
+    begin
+      use_model = 1'b0;
+      pattern = source;
+      start(offset);
+      run_frames(3);
+    end
+  endtask
+
   task automatic loop_case(input real current);
     begin
       use_model = 1'b1;
@@ -186,28 +205,13 @@ module stepic_frame_tb;
     $timeformat(-9, 1, " ns", 0);
 
     // forced fire
-    pattern = Never;
-    start(5.0);
-    run_frames(3);
+    forced_case(Never, 5.0);
+    forced_case(Always, 25.0);
+    forced_case(Edges, 5.0);
+    forced_case(Random, 13.0);
 
-    pattern = Always;
-    start(25.0);
-    run_frames(3);
-
-    pattern = Edges;
-    start(5.0);
-    run_frames(3);
-
-    pattern = Random;
-    start(13.0);
-    run_frames(3);
-
-    // reset in the middle of a frame
-    repeat (37) @(posedge clk);
-    #27 rst_n = 1'b0;
-    #1 check_outputs;
-    repeat (3) @(negedge clk);
-    #11 rst_n = 1'b1;
+    // reset in the middle of a frame, released 11 ns after a falling edge
+    reset_in_frame(37, 27.0, 31.0);
     run_frames(3);
 
     // in a loop with the channel model
@@ -217,11 +221,7 @@ module stepic_frame_tb;
     loop_case(1e-6);
 
     // reset in the middle of a frame with the model
-    repeat (52) @(posedge clk);
-    #9 rst_n = 1'b0;
-    #1 check_outputs;
-    repeat (2) @(posedge clk);
-    #5 rst_n = 1'b1;
+    reset_in_frame(52, 9.0, 5.0);
     run_frames(5);
     check_total(1e-6, 4);
 
