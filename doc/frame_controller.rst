@@ -122,23 +122,22 @@ count, frame and residue_sample only while it is high. In the loop cases the cha
 model. There the packets of the second to fifth frames must also lie within 3 of the detector
 charge in those frames divided by 50 fC.
 
-================================ ======================= ======================================
-Case                             fire                    Release of rst_n
-================================ ======================= ======================================
-never high                       0 (count 0)             5 ns after a rising edge
-held high                        1, also through reset   25 ns after a rising edge
-                                 (count 100)
-frame edges                      cycles 99 and 0, and    5 ns after a rising edge
-                                 the cycle before frame 1
-random                           16-bit LFSR             13 ns after a rising edge
-reset in a frame                 random, rst_n low in    11 ns after a falling edge
-                                 cycle 38 of frame 4
-model loop                       model at 10 nA, 100 nA, 7 ns after a rising edge
-                                 500 nA and 1 uA
-reset in a frame with the model  model at 1 uA, rst_n    5 ns after a rising edge
-                                 low in cycle 53 of
-                                 frame 6
-================================ ======================= ======================================
+================================ ============================== ===========================
+Case                             fire                           Release of rst_n
+================================ ============================== ===========================
+never high                       0 (count 0)                    5 ns after a rising edge
+held high                        1 (count 100), also through    25 ns after a rising edge
+                                 reset
+frame edges                      cycles 99 and 0, and the cycle 5 ns after a rising edge
+                                 before frame 1
+random                           16-bit LFSR                    13 ns after a rising edge
+reset in a frame                 random, rst_n low in cycle 38  11 ns after a falling edge
+                                 of frame 4
+model loop                       model at 10 nA, 100 nA, 500 nA 7 ns after a rising edge
+                                 and 1 uA
+reset in a frame with the model  model at 1 uA, rst_n low in    5 ns after a rising edge
+                                 cycle 53 of frame 6
+================================ ============================== ===========================
 
 The reset test starts with clk, rst_n and fire unknown, pulls rst_n low with the clock still
 unknown, and drives fire unknown whenever fire_en is low, as the channel's FIRE may be. It
