@@ -10,7 +10,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all netlists layout sim crossed test pytest signoff clean
 
-all: netlists layout
+all: netlists layout controller
 
 netlists: $(NETLISTS)
 
@@ -45,7 +45,7 @@ plots: layout
 	$(PYTHON) doc/plots/curves.py $(foreach run,$(PLOT_RUN),--run $(run)) \
 	  --layout-python $(PICTURE_PYTHON)
 
-sim: netlists layout
+sim: netlists layout controller
 	signoff sim signoff/stepic.toml transfer --corner tt
 
 # every block bench at every crossing corner, outside CI; the logs are the record
@@ -56,8 +56,15 @@ crossed: netlists layout
 	printf '%s\n' $(CROSSED_BENCHES) | xargs -I{} sh -c \
 	  'signoff sim signoff/stepic_crossed.toml {} --samples 0 >build/crossed/{}.log 2>&1'
 
-# frame controller: the Icarus benches, and the OpenROAD flow with its own timing
-.PHONY: logic flow
+# frame controller: compiled for the transfer bench's cosimulation, the Icarus benches, and the
+# OpenROAD flow with its own timing
+.PHONY: controller logic flow
+controller: build/cosim/stepic_frame.vvp
+
+build/cosim/stepic_frame.vvp: rtl/stepic_frame.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
 logic:
 	bash tb/run.sh build/logic
 
@@ -72,7 +79,7 @@ pytest:
 MAIN_CONFIG := signoff/stepic.toml
 MAIN_LOG := build/logs/$(basename $(notdir $(MAIN_CONFIG))).log
 
-signoff: netlists layout
+signoff: netlists layout controller
 	@mkdir -p build/logs; status=0; \
 	signoff run $(MAIN_CONFIG) >$(MAIN_LOG) 2>&1 & main=$$!; \
 	for config in $(filter-out $(MAIN_CONFIG) $(LIMITS),$(CONFIGS)); do \

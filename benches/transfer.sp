@@ -1,22 +1,25 @@
-* stepic transfer: one start-up, then one frame each at 10, 100, 500, 750 and 1000 nA, framed by the controller
+* stepic transfer: the frame controller's reset, then one frame each at 10, 100, 500, 750 and 1000 nA
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
 xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin clk_pin rst_pin
 + fire_en_pin fire_pin res_pin vdd_pin 0 stepic_channel
 
-* clock edges at 10.1 ns + k x 40 ns, frames start at edge 25 (1010.1 ns)
+* clock edges at 10.1 ns + k x 40 ns
 vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
 rclk clk_src clk_pin 50
 
-* frame controller in Icarus between bridges. The bridges and the cosimulation add 0.36 ns in
-* all, near the kit's flip-flop clock-to-output delay, where XSPICE's defaults would add 3 ns
+* frame controller in Icarus between bridges. The bridges and the cosimulation add about 0.36 ns,
+* near the kit's dfrtp_1 clock-to-output delay (0.28 to 0.31 ns at tt, 0.6 at ss, 0.2 at ff),
+* where XSPICE's defaults would add 3 ns
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/stepic_frame.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/stepic_frame.vvp"]
 + delay=0.3n
 vlogic logic_vdd 0 {vdd}
-vrst_n rst_n 0 pwl(0 0 610n 0 610.2n {vdd})
+* rst_n rises before the falling edge of cycle 16, so int_reset falls at edge 23.5, fire_en
+* rises at 24.5 and the first frame starts at edge 25 (1010.1 ns), where the detector steps
+vrst_n rst_n 0 pwl(0 0 650n 0 650.2n {vdd})
 ato_logic [clk_pin rst_n fire_pin] [clk_d rst_n_d fire_d] to_logic
 acontroller [clk_d rst_n_d fire_d]
 + [count6_d count5_d count4_d count3_d count2_d count1_d count0_d frame_d sample_d int_reset_d fire_en_d]
@@ -60,7 +63,7 @@ save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(vdd_src)
 + v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
 + v(clk_src) i(vclk) v(fire_en_pin) v(frame) v(count6) v(count5) v(count4) v(count3) v(count2)
 + v(count1) v(count0)
-tran 1n 21.02u 0 $&step_limit
+tran 1n 21.05u 0 $&step_limit
 let power = -v(vdd_src)*i(vsupply) - v(vclamp_src)*i(vclamp) - v(vcm_src)*i(vcm)
 + - v(vth_src)*i(vth) - v(vrefp_src)*i(vrefp) + 10u*v(ibias_pin) + 10u*v(ibuf_pin)
 + - v(clk_src)*i(vclk)

@@ -325,6 +325,10 @@ offset. A 173 fF Miller capacitor with 8.6 kohm of res_high_po in series sets th
 VCOPY in the channel, so that the block bench can break the loop there. Bias comes from the
 IBUF line (5 uA, half the follower's diode).
 
+A second switch (nfet_01v8, 0.42/0.15 um) joins VG to the hold capacitor while RST is high.
+No packet fires during the power-up reset, so without it the first packet after reset would find
+the hold at whatever level it powered up to. With it, the hold leaves reset at VG's rest level.
+
 Why a held level: a packet removes (VREFP - VREFN) x Cpkt + (VG2 - VPRE) x Cpkt from the
 virtual ground, where VG2 is VG when the plate leaves it and VPRE the level the plate was
 recharged to. While the integrator is saturated after a surge, the clamp refills VG after each

@@ -313,3 +313,16 @@ showed why: with ngspice's default reltol of 1e-3, D read 88.230, 88.215 and 88.
 same deck read 88.1640 to 88.1644 at 1, 0.5, 0.25 and 0.125 ns, and with 3e-4 it read 88.155 at
 0.5 ns and 88.154 at 0.25 ns. The transfer and surge benches now set reltol = 3e-4, which costs
 about 1.4 times the CPU of the default.
+
+First packet after power-up
+---------------------------
+
+With the frame controller co-simulated, FIRE_EN stays low through the 8 reset cycles and the
+first frame starts one cycle after it rises, so the first packet falls in the first counted
+frame. In the transfer bench at tt that packet moved OUT down by about 0.2 V instead of up by
+0.25 V, and D in the 10 nA frame read 2.48 packets against 0.80 (inl 1.99 % FS). The VG copy's
+hold capacitor is joined to VG only during phase 2, so before the first packet it held its
+power-up level. In the earlier benches RST fell after 5 cycles with FIRE_EN already high, and
+the start-up packets that set the hold came before the first frame. Fix: a small switch joins
+the hold to VG while RST is high, so the first packet after reset finds VG's rest level. The
+same deck then read a first step in RES of 0.219 V, one packet.

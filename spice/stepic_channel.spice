@@ -9,7 +9,7 @@ xota VG VCM OUTA IBIAS VDD VSS stepic_ota
 xfeedback VG OUT RST VSS stepic_feedback
 xcomparator OUT VTH CLK DEC VDD VSS stepic_comparator
 xphases CLK DEC FIRE_EN FIRE PH1 PH1B PH2 PH2B PH1L PH1LB PH2L VDD VSS stepic_phases
-xvgcopy VG VCOPY VCOPY PH2 PH2B IBUF VDD VSS stepic_vgcopy
+xvgcopy VG VCOPY VCOPY PH2 PH2B RST IBUF VDD VSS stepic_vgcopy
 xpacket VG VCOPY VREFP VREFN PH1 PH1B PH2 PH2B PH1L PH1LB PH2L VDD VSS stepic_packet
 xbuffer OUT RES IBUF VDD VSS stepic_buffer
 .ends stepic_core

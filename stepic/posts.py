@@ -11,7 +11,7 @@ import numpy as np
 
 from . import design, figures
 from .noise import noise
-from .frames import Record, crossings
+from .frames import Record, crossings, sample
 from .rawfile import WaveformError, read, vector
 
 START_UP_CYCLES = 25
@@ -52,36 +52,71 @@ def fire_dec(waves, record, vdd):
     return record.fire_dec_mismatches(vector(waves, "v(xdut.xcore.dec)"), vdd, first=RESET_CYCLES)
 
 
+COUNT_BITS = 7
+
+# the controller's detector schedule: its first frame must start at this clock edge
+FIRST_FRAME_EDGE = 25
+
+
+def controller_frames(waves, record, vdd):
+    """Frame boundaries from the controller's strobe, and the count it gave for each frame.
+
+    The strobe is high for one cycle after each boundary, so the boundary is the last rising
+    edge before the strobe rises, and the count is read in the middle of that cycle."""
+    time = vector(waves, "time")
+    strobe = crossings(time, vector(waves, "v(frame)"), vdd / 2, rising=True)
+    if len(strobe) == 0:
+        raise WaveformError("the controller's frame strobe never rises")
+    ends = [int(np.flatnonzero(record.rising <= at)[-1]) for at in strobe]
+    if np.any(np.diff(ends) != design.FRAME_CYCLES):
+        raise WaveformError("the controller's frames are not 100 cycles apart")
+    edges = [ends[0] - design.FRAME_CYCLES] + ends
+    reads = record.rising[ends] + design.CLOCK_PERIOD / 2
+    bits = [sample(time, vector(waves, f"v(count{bit})"), reads) > vdd / 2
+            for bit in range(COUNT_BITS)]
+    counts = sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
+    return edges, [int(count) for count in counts]
+
+
 def transfer(folder, vdd):
     waves = read(folder / "transfer.raw")
     time = vector(waves, "time")
     current = vector(waves, "i(vdetector)")
     power = vector(waves, "power")
     record = channel_record(waves, vdd)
+    edges, controller_counts = controller_frames(waves, record, vdd)
+    if edges[0] != FIRST_FRAME_EDGE:
+        raise WaveformError(f"the controller's first frame starts at edge {edges[0]}, "
+                            f"the detector steps at edge {FIRST_FRAME_EDGE}")
+    if len(edges) < TRANSFER_FRAMES + 1:
+        raise WaveformError(f"the controller framed {len(edges) - 1} frames, "
+                            f"{TRANSFER_FRAMES} needed")
 
     lines, charges, results, currents = [], [], [], []
+    count_mismatch = 0
     for frame in range(TRANSFER_FRAMES):
-        first = START_UP_CYCLES + frame * design.FRAME_CYCLES
-        last = first + design.FRAME_CYCLES
-        if last >= len(record.rising):
-            raise WaveformError(f"frame {frame + 1} is not complete")
+        first, last = edges[frame], edges[frame + 1]
         start, stop = record.rising[first], record.rising[last]
         charge = charge_between(time, current, start, stop)
         result, packets = record.result(first, last)
+        count_mismatch += int(controller_counts[frame] != packets)
         charges.append(charge)
         results.append(result)
         currents.append(charge / (stop - start))
         lines.append((f"d_frame{frame + 1}", result))
         lines.append((f"n_frame{frame + 1}", packets))
+        lines.append((f"count_frame{frame + 1}", controller_counts[frame]))
         lines.append((f"current_frame{frame + 1}_na", 1e9 * charge / (stop - start)))
 
     # power over the 500 nA frame
     middle = int(np.argmin(np.abs(np.array(currents) - 500e-9)))
-    first = START_UP_CYCLES + middle * design.FRAME_CYCLES
-    start, stop = record.rising[first], record.rising[first + design.FRAME_CYCLES]
+    start, stop = record.rising[edges[middle]], record.rising[edges[middle + 1]]
     energy = charge_between(time, power, start, stop)
 
-    lines.append(("fire_dec_mismatch", fire_dec(waves, record, vdd)))
+    # FIRE follows DEC once the controller lets packets fire
+    dec = vector(waves, "v(xdut.xcore.dec)")
+    lines.append(("fire_dec_mismatch", record.fire_dec_mismatches(dec, vdd, first=edges[0])))
+    lines.append(("count_mismatch", count_mismatch))
     lines.append(("frame_error_pct", figures.frame_error_pct(charges, results)))
     lines.append(("inl_pct", figures.inl_pct(currents, results)))
     lines.append(("power_mw", 1e3 * energy / (stop - start)))

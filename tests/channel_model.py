@@ -17,13 +17,31 @@ def square(time, first_edge, period, high, edge=0.2e-9):
     return high * (rising - falling)
 
 
-def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACKET_CHARGE,
+def controller(time, edges, fired, start_up_cycles, frames, count_offsets=None, delay=0.4e-9):
+    """The frame controller's strobe and count bits: the strobe is high in the cycle after
+    each boundary, and the count of the frame just ended holds from then on."""
+    count_offsets = count_offsets or {}
+    strobe = np.zeros_like(time)
+    count = np.zeros(len(time), dtype=int)
+    for frame in range(frames):
+        first = start_up_cycles + frame * design.FRAME_CYCLES
+        last = first + design.FRAME_CYCLES
+        packets = int(np.count_nonzero(fired[first:last])) + count_offsets.get(frame, 0)
+        after = time >= edges[last] + delay
+        strobe[after & (time < edges[last] + delay + design.CLOCK_PERIOD)] = VDD
+        count[after] = packets
+    bits = {f"v(count{bit})": VDD * ((count >> bit) & 1).astype(float) for bit in range(7)}
+    return {"v(frame)": strobe, **bits}
+
+
+def run(currents, start_up_cycles=25, step=0.5e-9, tail=30e-9, packet=design.PACKET_CHARGE,
         follower_gain=design.FOLLOWER_GAIN, fire_delay=3e-9, transfer_delay=4e-9, surge=None,
-        stray_fires=()):
+        stray_fires=(), count_offsets=None):
     """Detector currents per frame; the first frame's current also runs during start-up.
 
     surge is (start, length, current), added on top of the frame current. In the cycles
-    listed in stray_fires, FIRE rises although the comparator's DEC stays low."""
+    listed in stray_fires, FIRE rises although the comparator's DEC stays low. The controller
+    reports each frame's count plus its entry in count_offsets."""
     cycles = start_up_cycles + design.FRAME_CYCLES * len(currents)
     stop = FIRST_EDGE + cycles * design.CLOCK_PERIOD + tail
     time = np.arange(0.0, stop, step)
@@ -57,6 +75,7 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
         dec[held] = VDD if decision else 0.0
         if cycle in stray_fires:
             decision = True
+            fired[-1] = True
         fire[window] = VDD if decision else 0.0
         if decision:
             count += 1
@@ -64,5 +83,6 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=2e-9, packet=design.PACK
     output = level - (charge - packets_before * packet) / design.FEEDBACK_CAPACITANCE
     residue = follower_gain * output - FOLLOWER_OFFSET
     clock = square(time, FIRST_EDGE, design.CLOCK_PERIOD, VDD)
+    framing = controller(time, edges, np.array(fired), start_up_cycles, len(currents), count_offsets)
     return {"time": time, "v(clk_pin)": clock, "v(fire_pin)": fire, "v(res_pin)": residue,
-            "v(xdut.xcore.dec)": dec, "i(vdetector)": current}, edges
+            "v(xdut.xcore.dec)": dec, "i(vdetector)": current, **framing}, edges

@@ -65,7 +65,41 @@ def test_transfer_with_too_few_frames_fails(environment):
     waves, _ = channel_model.run(CURRENTS[:2])
     waves["power"] = np.zeros_like(waves["time"])
     write_raw(environment / "transfer.raw", waves)
-    with pytest.raises(WaveformError, match="not complete"):
+    with pytest.raises(WaveformError, match="framed 2 frames"):
+        posts.transfer(environment, 1.8)
+
+
+def test_transfer_checks_the_controller_count(environment):
+    transfer_raw(environment, count_offsets={1: 1, 3: -1})
+    result = figures_of(posts.transfer(environment, 1.8))
+    assert result["count_mismatch"] == 2
+    assert result["count_frame2"] == result["n_frame2"] + 1
+    assert result["count_frame4"] == result["n_frame4"] - 1
+
+
+def test_transfer_on_an_ideal_controller(environment):
+    transfer_raw(environment)
+    result = figures_of(posts.transfer(environment, 1.8))
+    assert result["count_mismatch"] == 0
+    for frame in range(1, 6):
+        assert result[f"count_frame{frame}"] == result[f"n_frame{frame}"]
+
+
+def test_transfer_without_the_strobe_fails(environment):
+    waves, _ = channel_model.run(CURRENTS)
+    waves["power"] = np.zeros_like(waves["time"])
+    waves["v(frame)"] = np.zeros_like(waves["time"])
+    write_raw(environment / "transfer.raw", waves)
+    with pytest.raises(WaveformError, match="never rises"):
+        posts.transfer(environment, 1.8)
+
+
+def test_transfer_with_frames_off_the_detector_schedule_fails(environment):
+    # a controller that starts framing one cycle early misses the current steps
+    waves, _ = channel_model.run(CURRENTS, start_up_cycles=24)
+    waves["power"] = np.zeros_like(waves["time"])
+    write_raw(environment / "transfer.raw", waves)
+    with pytest.raises(WaveformError, match="edge 24"):
         posts.transfer(environment, 1.8)
 
 

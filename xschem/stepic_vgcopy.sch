@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=VSENSE}
 C {devices/opin.sym} -400 -540 0 0 {name=p3 lab=VCOPY}
 C {devices/ipin.sym} -400 -510 0 0 {name=p7 lab=PH2}
 C {devices/ipin.sym} -400 -480 0 0 {name=p8 lab=PH2B}
+C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=RST}
 C {devices/ipin.sym} -400 -450 0 0 {name=p4 lab=IBUF}
 C {devices/iopin.sym} -400 -420 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -390 0 0 {name=p6 lab=VSS}
@@ -80,6 +81,12 @@ C {devices/lab_pin.sym} 1220 990 0 1 {name=l59 lab=VGF}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l60 lab=PH2}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l61 lab=VDD}
 T {dummy, half of m11, as m12 for the pmos side} 1320 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1120 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1090 0 1 {name=l62 lab=VG}
+C {devices/lab_pin.sym} 1220 1150 0 1 {name=l63 lab=VGF}
+C {devices/lab_pin.sym} 1180 1120 0 0 {name=l64 lab=RST}
+C {devices/lab_pin.sym} 1220 1120 0 1 {name=l65 lab=VSS}
+T {tracks vg while the integrator is held in reset, so the first packet after power-up finds a held level; no packet fires then to set it. standard vt and the least width for the least leakage at vg} 1320 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1120 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1090 0 0 {name=l32 lab=VGF}
 C {devices/lab_pin.sym} 600 1150 0 0 {name=l33 lab=VSS}

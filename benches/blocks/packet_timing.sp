@@ -1,6 +1,6 @@
 * stepic packet subtractor: clock delay, switch order, non-overlap and supply current
 xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
-xvgcopy vg vcopy vcopy ph2 ph2b ibuf vdd 0 stepic_vgcopy
+xvgcopy vg vcopy vcopy ph2 ph2b 0 ibuf vdd 0 stepic_vgcopy
 xdut vg vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
 
 * the residue follower's IBUF diode biases the vg copy

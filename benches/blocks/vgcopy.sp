@@ -1,6 +1,6 @@
 * stepic vg copy: dc error over the vg range and loop margin with the packet in phase 1
 * the hold switch on, so the copy tracks vg
-xdut vg vsense vcopy vdd 0 ibuf vdd 0 stepic_vgcopy
+xdut vg vsense vcopy vdd 0 0 ibuf vdd 0 stepic_vgcopy
 xplate vg vcopy vrefp 0 vdd 0 0 vdd vdd 0 0 vdd 0 stepic_packet
 
 * the residue follower's IBUF diode biases the copy
