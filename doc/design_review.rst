@@ -31,15 +31,17 @@ Findings
        no charge (10 % FS in the first frame).
      - breaks the function
      - The FIRE latch takes DEC and FIRE_EN together.
-     - row packet_fire_enable (packet_charge bench with FIRE_EN low). The whole-channel run
-       with the frame controller waits for the controller.
+     - row packet_fire_enable (packet_charge bench with FIRE_EN low); row controller_count
+       (transfer bench with the controller co-simulated, every corner: FIRE_EN is low through
+       the reset and the controller's count matches the FIRE samples of every frame)
    * - R3
      - Controller outputs reached RST and FIRE_EN through single inverters, so RST stayed
        high, FIRE_EN low, and every frame read 100.
      - breaks the function
      - Non-inverting kit buffers between the controller and the analog pins.
-     - Not covered yet. The whole-channel run with the controller co-simulated comes with the
-       frame controller.
+     - transfer bench, every corner: the controller in Icarus drives RST and FIRE_EN through
+       sky130_fd_sc_hd__buf_2 from the PDK's cell netlists, and rows count, inl and
+       controller_count hold
    * - R4
      - An nfet_01v8_lvt follower puts RES below ground at OUT = 0.50 V at ss_cold, and its
        sink leaves saturation below OUT = 0.75 V.
@@ -95,8 +97,10 @@ Findings
      - breaks count with the controller
      - residue_sample is high in the frame's last cycle and falls at the boundary. The sampler
        holds on its fall, which must precede phase 2 at every corner.
-     - Rule written into the frame controller description. Not covered yet: it waits for the
-       controller and its bench.
+     - logic bench (residue_sample checked on every cycle, RTL and gates); the flow bounds the
+       time from the rising edge to its fall at the pin. No residue sampler is built, so its
+       arrival before phase 2 inside the channel is not simulated: the transfer bench reads
+       RES 0.5 ns before each boundary itself.
 
 Findings on the built channel
 -----------------------------
@@ -169,7 +173,8 @@ and a current ramp. The findings and what covers them now:
      - breaks inl with the controller
      - int_reset and fire_en change on the falling edge; bridge delays near the PDK's
        clock-to-output delay. The rule is written into the frame controller description.
-     - not covered yet: the controller and its bench come with the third milestone
+     - logic bench (the edge of every change of int_reset and fire_en); transfer bench with
+       the controller co-simulated at every corner, bridges 0.36 ns in all
    * - R17
      - A VG copy allowed 5 mV off leaves 0.25 fC between packets after fired and quiet cycles.
      - degrades margin
