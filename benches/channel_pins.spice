@@ -19,8 +19,6 @@ ibias 0 ibias_pin 10u
 rbias 0 ibias_pin 10meg
 ibuf 0 ibuf_pin 10u
 rbuf 0 ibuf_pin 10meg
-vfire_en fire_en_src 0 {vdd}
-rfire_en fire_en_src fire_en_pin 1k
 
 cfire fire_pin 0 10f
 cres res_pin 0 1p

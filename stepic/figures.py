@@ -10,16 +10,23 @@ def to_full_scale_pct(packets):
     return 100.0 * packets / design.FULL_SCALE_PACKETS
 
 
-def inl_pct(currents, results):
-    """Largest distance of D from the line through the lowest and highest current."""
+def inl_profile_pct(currents, results):
+    """Distance of each D from the line through the lowest and highest current, signed."""
     currents = np.asarray(currents, dtype=float)
     results = np.asarray(results, dtype=float)
     if len(currents) < 3 or len(currents) != len(results):
         raise ValueError("inl needs at least three currents and one result each")
+    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(results)):
+        raise ValueError("inl needs finite currents and results")
     low, high = np.argmin(currents), np.argmax(currents)
     slope = (results[high] - results[low]) / (currents[high] - currents[low])
     line = results[low] + slope * (currents - currents[low])
-    return to_full_scale_pct(np.max(np.abs(results - line)))
+    return to_full_scale_pct(results - line)
+
+
+def inl_pct(currents, results):
+    """Largest distance of D from the line through the lowest and highest current."""
+    return float(np.max(np.abs(inl_profile_pct(currents, results))))
 
 
 def frame_error_pct(charges, results):

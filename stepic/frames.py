@@ -18,6 +18,11 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def frame_result(packets, residue_start, residue_end):
+    """D in packets from a frame's FIRE count and the RES reads at its two boundaries."""
+    return packets + (residue_start - residue_end) / design.RESIDUE_STEP
+
+
 def sample(time, signal, at):
     at = np.asarray(at, dtype=float)
     if np.any(at < time[0]) or np.any(at > time[-1]):
@@ -69,5 +74,4 @@ class Record:
     def result(self, first, last):
         """D over the cycles from rising edge first to rising edge last, in packets."""
         packets = self.count(first, last)
-        residue = (self.read_residue(first) - self.read_residue(last)) / design.RESIDUE_STEP
-        return packets + residue, packets
+        return frame_result(packets, self.read_residue(first), self.read_residue(last)), packets

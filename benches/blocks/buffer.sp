@@ -17,12 +17,14 @@ meas dc res_high find v(res) at=1.15
 meas dc gain_min min gain from=0.51 to=1.14
 meas dc gain_max max gain from=0.51 to=1.14
 meas dc gain_mid find gain at=0.80
+meas dc res_mid find v(res) at=0.80
 meas dc sink_low find i(vsupply) at=0.50
 meas dc sink_mid find i(vsupply) at=0.80
 let sink_ratio = sink_low / sink_mid
 let sink = -1e6 * sink_mid
 echo "res_low_v = $&res_low"
 echo "res_high_v = $&res_high"
+echo "res_mid_v = $&res_mid"
 echo "sink_ratio = $&sink_ratio"
 echo "sink_ua = $&sink"
 

@@ -18,8 +18,20 @@ cout out 0 320f
 xdut out vth clk dec vdd 0 stepic_comparator
 cdec dec 0 5f
 
+* a second comparator on its own supply, clock and threshold, with OUT falling at 5 mV/ns
+* (1 uA on 200 fF): the lag of its input filter, for the channel model
+vsupply_lag vdd_lag_source 0 {vdd}
+rsupply_lag vdd_lag_source vdd_lag 1
+vclk_lag clk_lag_source 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
+rclk_lag clk_lag_source clk_lag 50
+vth_lag vth_lag_source 0 0.8
+rth_lag vth_lag_source vth_lag 100
+vramp ramp 0 pwl(0 1.3 100n 1.3 300n 0.3)
+xlag ramp vth_lag clk_lag dec_lag vdd_lag 0 stepic_comparator
+cdec_lag dec_lag 0 5f
+
 .tran 10p 440n
-.save v(dec) v(clk) i(vsupply)
+.save v(dec) v(clk) i(vsupply) v(ramp) v(xlag.out_g)
 
 .control
 set num_threads=1
@@ -62,5 +74,14 @@ echo "dec_errors = $&errors"
 meas tran supply avg i(vsupply) from=100n to=420n
 let supply_ua = -1e6 * supply
 echo "supply_ua = $&supply_ua"
+
+* lag just ahead of two rising edges on the ramp
+let lag = v(xlag.out_g) - v(ramp)
+meas tran lag_a find lag at=219.9n
+meas tran lag_b find lag at=259.9n
+let lag_mv = 1e3 * (lag_a + lag_b) / 2
+let lag_ns = lag_mv / 5
+echo "lag_mv = $&lag_mv"
+echo "lag_ns = $&lag_ns"
 .endc
 .end

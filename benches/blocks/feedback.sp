@@ -1,7 +1,7 @@
 * stepic feedback capacitor: reset switch leakage and reset settling
 xdut vg out rst 0 stepic_feedback
 vvg vg 0 0.55
-vout out_src 0 0.5
+vout out_src 0 dc 0.5 ac 1
 rout out_src out 1
 
 * open leakage, then a release onto a discharged OUT
@@ -24,6 +24,15 @@ let error = abs(v(out2) - 0.55)
 meas tran settled_at when error=1m fall=last
 let settle = 1e9 * (settled_at - 10.1n)
 echo "reset_settle_ns = $&settle"
+
+* capacitance from OUT to VG at 1 MHz, and the leakage into VG with its sign, for the
+* channel model
+op
+let leak_vg_na = 1e9 * i(vvg)
+echo "leak_vg_na = $&leak_vg_na"
+ac lin 1 1meg 1meg
+let cfb_ff = 1e15 * abs(i(vvg)) / (2 * pi * 1e6)
+echo "cfb_ff = $&cfb_ff"
 .endc
 
 .end

@@ -218,6 +218,28 @@ while pass < 2
   let pass = pass + 1
 end
 let q_history_fc = vecmax(history)
+
+* the same two means at vg rest with their signs, from the first fired cycle on, for the
+* channel model
+let after_fired = 0
+let after_quiet = 0
+let count_fired = 0
+let count_quiet = 0
+let k = 2
+while k < 16
+  if fired[k] = 1
+    if fired[k - 1] = 1
+      let after_fired = after_fired + q[k]
+      let count_fired = count_fired + 1
+    else
+      let after_quiet = after_quiet + q[k]
+      let count_quiet = count_quiet + 1
+    end
+  end
+  let k = k + 1
+end
+let q_after_fired_fc = after_fired / count_fired
+let q_after_quiet_fc = after_quiet / count_quiet
 let vcopy_error_mv = 1e3 * vecmax(copy_error)
 let vcopy_error_vg_high_mv = 1e3 * copy_error[1]
 
@@ -242,5 +264,7 @@ echo "vcopy_kick_mv = $&vcopy_kick_mv"
 echo "vcopy_error_mv = $&vcopy_error_mv"
 echo "vcopy_error_vg_high_mv = $&vcopy_error_vg_high_mv"
 echo "q_history_fc = $&q_history_fc"
+echo "q_after_fired_fc = $&q_after_fired_fc"
+echo "q_after_quiet_fc = $&q_after_quiet_fc"
 .endc
 .end

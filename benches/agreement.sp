@@ -1,0 +1,39 @@
+* stepic agreement: one start-up, then one frame each at 100 nA, 500 nA and 1 uA
+.include spice/stepic_channel.spice
+.include benches/channel_pins.spice
+
+xdut det_pin vclamp_pin vcm_pin vth_pin vrefp_pin vrefn_pin ibias_pin ibuf_pin clk_pin rst_pin
++ fire_en_pin fire_pin res_pin vdd_pin 0 stepic_channel
+
+* clock edges at 10.1 ns + k x 40 ns, frames start at edge 25 (1010.1 ns)
+vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
+rclk clk_src clk_pin 50
+vrst rst_src 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
+rrst rst_src rst_pin 1k
+vfire_en fire_en_src 0 {vdd}
+rfire_en fire_en_src fire_en_pin 1k
+
+* detector, stepping at the frame boundaries
+idetector 0 det_src pwl(0 100n 5010.0n 100n 5010.2n 500n 9010.0n 500n 9010.2n 1u)
+vdetector det_src det_pin 0
+cdetector det_pin 0 200f
+
+* integration as in the transfer bench: gear, reltol 3e-4, a 0.5 ns step limit and
+* breakpoints from 1.5 to 5 ns after every CLK edge, where the FIRE latch takes CLKD
+.options method=gear reltol=3e-4
+vguard_a guard_a 0 pulse(0 1 11.6n 0.1n 0.1n 0.6n 40n)
+vguard_b guard_b 0 pulse(0 1 12.8n 0.1n 0.1n 0.6n 40n)
+vguard_c guard_c 0 pulse(0 1 14.0n 0.1n 0.1n 0.6n 40n)
+rguard_a guard_a 0 1k
+rguard_b guard_b 0 1k
+rguard_c guard_c 0 1k
+
+.control
+set num_threads=1
+save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector)
+tran 1n 13.02u 0 0.5n
+set filetype=binary
+write agreement.raw v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector)
+.endc
+
+.end
