@@ -566,3 +566,93 @@ reltol of 1e-3 the same halving had moved D by 0.017 packets at ss_cold, and a o
 Channel transients not converged in the solver's tolerance). Without the breakpoints, and with
 a 1 ns limit, the bench at tt gave D within 0.012 packets of the 0.5 ns run, but at ss_cold it
 fired 11 packets with DEC low.
+
+Channel model
+-------------
+
+The channel model (model/stepic_model.sv) is a real-number SystemVerilog module that steps once
+per clock cycle, for Icarus with ``iverilog -g2012``. It has the ports of the channel that the
+frame controller sees, and a testbench sets the detector current and reads RES hierarchically.
+
+=========== ========= ==========================================================================
+Port        Direction Description
+=========== ========= ==========================================================================
+clk         input     25 MHz clock, the channel's CLK
+int_reset   input     RST, holds Cfb shorted while high
+fire_en     input     FIRE_EN
+fire        output    FIRE, changes 3 ns after the rising edge of clk and holds for the cycle
+idet        real      detector current in A, set by the testbench
+res         real      RES in V, read by the testbench
+=========== ========= ==========================================================================
+
+At each rising edge of clk the model closes the cycle that has just ended and decides the next
+one. With T the clock period and t_f the delay from the edge to FIRE and phase 2:
+
+.. code-block:: text
+
+   Q     = integral of (idet + I_leak) over the cycle
+   s     = 1 / (1 + (1 + C_VG / Cfb) / A)
+   OUT   = OUT - s Q / Cfb
+   DEC   = OUT - u + s (idet + I_leak) t_lag / Cfb  <  VTH + V_os
+   FIRE  = DEC and fire_en, from t_f after the edge
+   OUT   = OUT + s q / Cfb at t_f, where q = q_fired after a fired cycle, else q_quiet
+   u     = (s q / Cfb) exp(-(T - t_f) / tau)
+   RES   = RES_0.8 + g (OUT - u - 0.80 V)
+
+OUT is the integrator output once settled, and u is the part of the last packet's step that is
+still missing at the next edge. The comparator sees OUT through its input filter, so while OUT
+falls it sees a level t_lag earlier. RES is set at the rising edge to its value just ahead of
+the edge. At the falling edge it is set to the value it will have at the end of the cycle with
+the current that holds then, so a read anywhere in the second half of the cycle gives the
+boundary value. While int_reset is high, OUT is held at VCM plus the amplifier's offset and no
+charge is integrated, but FIRE still follows DEC and fire_en as the FIRE latch does.
+
+Every parameter has a design value and is replaced by a plusarg of the same name (for example
+``+packet_fired_fc=52.574``). The model and agreement benches take them from the block decks,
+run at the same corner within the same command.
+
+==================== ========== ============================================ =========
+Plusarg              Symbol     Source (bench, figure)                       tt
+==================== ========== ============================================ =========
+packet_fired_fc      q_fired    packet_charge, q_after_fired_fc              52.574
+packet_quiet_fc      q_quiet    packet_charge, q_after_quiet_fc              52.544
+cfb_ff               Cfb        feedback, cfb_ff (OUT to VG at 1 MHz)        200.0
+leakage_na           I_leak     feedback, leak_vg_na (into VG, signed)       -0.0006
+ota_gain_db          A          ota_loop, dc_gain_db                         70.74
+ota_offset_mv        (VG level) ota_loop, offset_mv                          0.018
+settle_tau_ns        tau        ota_step, vg_settle_ns / ln(vg_jump_mv / 5)  4.52
+comparator_offset_mv V_os       comparator_offset, offset_mv                 -0.115
+comparator_lag_ns    t_lag      comparator_decision, lag_ns                  1.397
+follower_gain        g          buffer, gain_mid                             0.8377
+follower_mid_v       RES_0.8    buffer, res_mid_v                            0.6622
+vg_load_ff           C_VG       design value                                 300
+vth_v, vcm_v         VTH, VCM   pin values                                   0.80, 0.55
+fire_delay_ns        t_f        design value (CLKD and the FIRE latch)       3.0
+==================== ========== ============================================ =========
+
+q_fired and q_quiet are the means of the packets in packet_charge's pattern that follow a fired
+cycle and a quiet cycle, with VG at rest. Weighted by their counts they give q_fire_fc. Because
+the deck runs the same extracted packet as the channel, both read 52.6 fC at tt (see Packet
+layout), and the model's D at 1 uA is about 76 packets, as the transistor channel's is. The
+lag is read in comparator_decision on a second comparator, with its own supply, clock and
+threshold, whose OUT falls at 5 mV/ns (1 uA on 200 fF). It is the 20 kohm and 50 fF input
+filter, 7.0 mV at tt. tau takes the ota_step response as one pole. C_VG enters only through
+the finite gain, where it changes a residue by about 0.1 %, so it keeps its design value.
+
+The model bench (``model``) runs the seven block decks, then the model in one Icarus run: one
+start-up of 25 cycles with int_reset high for the first five, then one frame at each of 201
+currents from 10 nA to 1 uA, the current stepping at the frame boundaries. The currents are
+spaced linearly (4.95 nA apart), so that every part of the scale weighs the same in an INL
+given in percent of full scale. The bench prints the endpoint INL of D (inl_pct, rows
+model_inl and model_inl_half) and writes sweep.csv (current_na, d_packets, inl_pct) in its run
+folder. The agreement bench (``agreement``) runs the block decks and, beside them, the
+transistor channel (benches/agreement.sp, extracted core) with one start-up and one frame each
+at 100 nA, 500 nA and 1 uA, under the transfer bench's integration settings. The model runs the
+same schedule, and the bench prints the largest difference of D in percent of full scale
+(error_pct, row model_agreement) and writes agreement.csv (current_na, d_model, d_transistor).
+Both benches are ``python3 -m stepic.model sweep`` and ``agreement``, and each run simulates the
+block decks afresh.
+
+The model's INL comes from the packet being larger than the 50 fC that RESIDUE_STEP assumes.
+Each packet counted then carries about 0.05 packets that the residue does not give back, so D
+follows a sawtooth of about 0.08 packets against the charge.

@@ -15,7 +15,7 @@ import numpy as np
 
 from . import design, figures
 from .frames import frame_result
-from .posts import START_UP_CYCLES, channel_record, charge_between, fire_dec, run_folder, supply
+from .posts import START_UP_CYCLES, channel_record, charge_between, fire_dec, serve
 from .rawfile import WaveformError, read, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,7 +205,7 @@ def parameter_lines(parameters):
     return [(f"model_{name}", value) for name, value in parameters.items()]
 
 
-def sweep(folder):
+def sweep(folder, vdd):
     header, netlist = signoff_inputs()
     parameters = model_parameters(run_blocks(folder, header, netlist))
     currents, results = model_results(run_model(folder / "model", SWEEP_CURRENTS, parameters))
@@ -233,9 +233,8 @@ def transistor_results(folder, vdd):
     return np.array(currents), np.array(results), fire_dec(waves, record, vdd)
 
 
-def agreement(folder):
+def agreement(folder, vdd):
     header, netlist = signoff_inputs()
-    vdd = supply()
 
     # the channel transient runs beside the block decks
     channel = ngspice(folder, "agreement", AGREEMENT_DECK.read_text(), header, netlist)
@@ -267,17 +266,7 @@ RUNS = {"sweep": sweep, "agreement": agreement}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in RUNS:
-        print(f"usage: python3 -m stepic.model {{{','.join(RUNS)}}}", file=sys.stderr)
-        return 2
-    try:
-        lines = RUNS[argv[1]](run_folder())
-    except (ModelError, WaveformError, ValueError, OSError) as error:
-        print(f"model {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return serve(argv, RUNS, "stepic.model", "model", (ModelError, WaveformError, ValueError, OSError))
 
 
 if __name__ == "__main__":

@@ -156,18 +156,23 @@ def surge(folder, vdd):
 POSTS = {"transfer": transfer, "settle": settle, "surge": surge, "noise": noise}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in POSTS:
-        print(f"usage: python3 -m stepic.posts {{{','.join(POSTS)}}}", file=sys.stderr)
+def serve(argv, runs, module, kind, errors=(WaveformError, ValueError)):
+    """Run the function that argv names on the run folder and print its figures."""
+    if len(argv) != 2 or argv[1] not in runs:
+        print(f"usage: python3 -m {module} {{{','.join(runs)}}}", file=sys.stderr)
         return 2
     try:
-        lines = POSTS[argv[1]](run_folder(), supply())
-    except (WaveformError, ValueError) as error:
-        print(f"{argv[1]} post: {error}", file=sys.stderr)
+        lines = runs[argv[1]](run_folder(), supply())
+    except errors as error:
+        print(f"{argv[1]} {kind}: {error}", file=sys.stderr)
         return 1
     for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return serve(argv, POSTS, "stepic.posts", "post")
 
 
 if __name__ == "__main__":

@@ -159,3 +159,13 @@ def test_transistor_frames_refuse_a_short_record(tmp_path):
     write_raw(tmp_path / "agreement.raw", waves)
     with pytest.raises(WaveformError, match="frame 3"):
         model.transistor_results(tmp_path, channel_model.VDD)
+
+
+def test_main_fails_without_the_signoff_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert model.main(["model", "sweep"]) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+    assert model.main(["model", "nothing"]) == 2

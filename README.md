@@ -99,7 +99,7 @@ Figures not yet met, rows without a bench and parts not built are listed in
 
 ## Running it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, GNU
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Icarus Verilog, GNU
 make, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off
 tool. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
 signed off.
@@ -129,9 +129,10 @@ timed on an idle machine.
 | xschem/ | the eight leaf cells |
 | spice/stepic_channel.spice | the channel, connecting the leaves |
 | layout/ | Magic scripts of the drawn clamp, amplifier and packet cell |
-| benches/ | channel benches (transfer, settle, loop, surge, noise) and their pin fixture |
+| benches/ | channel benches (transfer, settle, loop, surge, noise, agreement) and their pin fixture |
 | benches/blocks/ | block benches |
-| stepic/ | measurement code for the channel benches and the packet stand-in |
+| model/ | the real-number channel model and its frame testbench (Icarus) |
+| stepic/ | measurement code for the channel benches, the channel model's benches and the packet stand-in |
 | tests/ | pytest tests, and planted faults under tests/faults |
 | signoff/ | the main configuration, one for each drawn block, the crossing corners, the locked limits and the pending list |
 | doc/ | block reference, frame controller, design review, design failures and layout pictures (doc/plots makes them) |
