@@ -114,11 +114,11 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
     if (last_edge >= 0.0) period = $realtime - last_edge;
     last_edge = $realtime;
 
-    // integrator: the cycle's charge on Cfb
+    // the cycle's charge on Cfb
     out = out - share * charge / (1e-15 * cfb_ff);
     charge = 0.0;
 
-    // comparator: OUT through its input filter, one lag behind as OUT falls
+    // comparator, through its input filter one lag behind a falling OUT
     seen = out - unsettled + share * (current_held + 1e-9 * leakage_na) / (1e-15 * cfb_ff)
            * 1e-9 * comparator_lag_ns;
     decision = seen < vth_v + 1e-3 * comparator_offset_mv;

@@ -1,8 +1,5 @@
-"""Channel model runs: python3 -m stepic.model {sweep,agreement}.
-
-Both run the block decks afresh at the corner that signoff gives, pass their figures to the
-real-number model in Icarus, and print 'name = value' lines. The agreement run also simulates
-the transistor channel."""
+"""The channel model's benches: block decks for its parameters, the model in Icarus, and the
+transistor channel to compare it with."""
 
 import math
 import os
