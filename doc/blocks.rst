@@ -656,3 +656,38 @@ block decks afresh.
 The model's INL comes from the packet being larger than the 50 fC that RESIDUE_STEP assumes.
 Each packet counted then carries about 0.05 packets that the residue does not give back, so D
 follows a sawtooth of about 0.08 packets against the charge.
+
+The figures below come from ``signoff sim signoff/stepic.toml model --corner CORNER`` and
+``signoff sim signoff/stepic.toml agreement --corner CORNER``, with the clamp, amplifier and
+packet extracted. D is in packets.
+
+====================================== ======== ======== ======== =============
+Figure (bench)                         tt       ss_cold  ff_hot   Limit
+====================================== ======== ======== ======== =============
+endpoint INL of D, 201 currents        0.101    0.108    0.046    1.0, 0.5
+(model, % FS)                                                     stretch
+worst difference of D from the         0.028    0.015    0.350    1.0
+transistors (agreement, % FS)
+q_fired less q_quiet (packet_charge,   0.030    0.072    0.010
+fC)
+====================================== ======== ======== ======== =============
+
+======== ================= ================= =================
+Corner   100 nA            500 nA            1 uA
+         (model, channel)  (model, channel)  (model, channel)
+======== ================= ================= =================
+tt       7.594, 7.602      38.116, 38.093    76.103, 76.109
+ss_cold  6.659, 6.671      33.100, 33.097    66.161, 66.173
+ff_hot   8.843, 8.822      44.248, 44.058    88.478, 88.198
+======== ================= ================= =================
+
+At ff_hot the channel's D is 0.3 % below the model's at 500 nA and 1 uA, as if its packet were
+45.35 fC rather than the 45.21 fC that packet_charge reads. The transfer bench's frames at
+ff_hot give the same 45.34 to 45.39 fC, so the difference lies between the packet deck and the
+channel, not in the model. Its cause has not been found. The packet deck holds VG with an
+ideal source, where the channel has the amplifier's virtual ground.
+
+A planted fault, feedback_plate_size, enters Cfb in the feedback schematic at the packet
+plate's 4.85 um where 9.85 um was meant. The feedback deck then reads 50 fF, each packet moves
+OUT by about 1 V, and the model bench reads an INL of 4.05 % FS at tt, so row model_inl fails
+(``signoff sim signoff/stepic.toml model --corner tt`` on a patched copy).
