@@ -20,16 +20,7 @@ module stepic_frame_reset_tb;
   integer index;
   integer unknown_outputs;
 
-  stepic_frame dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .fire(fire),
-      .count(count),
-      .frame(frame),
-      .residue_sample(residue_sample),
-      .int_reset(int_reset),
-      .fire_en(fire_en)
-  );
+  stepic_frame dut (.*);
 
   task automatic look;
     for (index = 0; index < 11; index = index + 1)

@@ -29,16 +29,7 @@ module stepic_frame_tb;
   wire int_reset;
   wire fire_en;
 
-  stepic_frame dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .fire(fire),
-      .count(count),
-      .frame(frame),
-      .residue_sample(residue_sample),
-      .int_reset(int_reset),
-      .fire_en(fire_en)
-  );
+  stepic_frame dut (.*);
 
   stepic_model model (
       .clk(clk),
