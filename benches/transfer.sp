@@ -1,4 +1,4 @@
-* stepic transfer: the frame controller's reset, then one frame each at 10, 100, 500, 750 and 1000 nA
+* stepic transfer: the frame controller's reset and start-up frame, then one frame each at 10, 100, 500, 750 and 1000 nA
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
@@ -17,9 +17,10 @@ rclk clk_src clk_pin 50
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/stepic_frame.vvp"]
 + delay=0.3n
 vlogic logic_vdd 0 {vdd}
-* rst_n rises before the falling edge of cycle 16, so int_reset falls at edge 23.5, fire_en
-* rises at 24.5 and the first frame starts at edge 25 (1010.1 ns), where the detector steps
-vrst_n rst_n 0 pwl(0 0 650n 0 650.2n {vdd})
+* rst_n rises before the falling edge of cycle 1, so int_reset falls at edge 8.5, fire_en rises
+* at 9.5 and the first frame starts at edge 10. That frame holds the start-up packets, and the
+* measured frames start at edge 110 (4410.1 ns)
+vrst_n rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
 ato_logic [clk_pin rst_n fire_pin] [clk_d rst_n_d fire_d] to_logic
 acontroller [clk_d rst_n_d fire_d]
 + [count6_d count5_d count4_d count3_d count2_d count1_d count0_d frame_d sample_d int_reset_d fire_en_d]
@@ -34,8 +35,8 @@ xbuffer_fire_en fire_en 0 0 logic_vdd logic_vdd fire_en_pin sky130_fd_sc_hd__buf
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * detector, stepping at the frame boundaries
-idetector 0 det_src pwl(0 10n 5010.0n 10n 5010.2n 100n 9010.0n 100n 9010.2n 500n
-+ 13010.0n 500n 13010.2n 750n 17010.0n 750n 17010.2n 1u)
+idetector 0 det_src pwl(0 10n 8410.0n 10n 8410.2n 100n 12410.0n 100n 12410.2n 500n
++ 16410.0n 500n 16410.2n 750n 20410.0n 750n 20410.2n 1u)
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
@@ -63,7 +64,7 @@ save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(vdd_src)
 + v(vcm_src) i(vcm) v(vth_src) i(vth) v(vrefp_src) i(vrefp) v(ibias_pin) v(ibuf_pin)
 + v(clk_src) i(vclk) v(fire_en_pin) v(frame) v(count6) v(count5) v(count4) v(count3) v(count2)
 + v(count1) v(count0)
-tran 1n 21.05u 0 $&step_limit
+tran 1n 24.45u 0 $&step_limit
 let power = -v(vdd_src)*i(vsupply) - v(vclamp_src)*i(vclamp) - v(vcm_src)*i(vcm)
 + - v(vth_src)*i(vth) - v(vrefp_src)*i(vrefp) + 10u*v(ibias_pin) + 10u*v(ibuf_pin)
 + - v(clk_src)*i(vclk)

@@ -326,3 +326,14 @@ power-up level. In the earlier benches RST fell after 5 cycles with FIRE_EN alre
 the start-up packets that set the hold came before the first frame. Fix: a small switch joins
 the hold to VG while RST is high, so the first packet after reset finds VG's rest level. The
 same deck then read a first step in RES of 0.219 V, one packet.
+
+Start-up packets in the first frame
+-----------------------------------
+
+With the hold fixed, the 10 nA frame still read 0.10 packets low at tt and ss_cold (frame error
+0.086 and 0.149 % FS). After reset OUT sits at VG's level, below the window, and the first
+frame holds the two start-up packets that lift it in. The count weighs each of them as one
+packet, while the residue term converts the same rise of OUT at the nominal RESIDUE_STEP. The
+drawn packet is 52.6 fC at tt, so the two disagree by 2 x 0.05 packets. In later frames OUT
+starts and ends inside the window and the residue term is small. The transfer bench now lets
+the controller's first frame pass as start-up and measures the five frames after it.

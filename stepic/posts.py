@@ -54,8 +54,9 @@ def fire_dec(waves, record, vdd):
 
 COUNT_BITS = 7
 
-# the controller's detector schedule: its first frame must start at this clock edge
-FIRST_FRAME_EDGE = 25
+# the controller's first frame holds the start-up packets that lift OUT from VG's level into
+# the window, and the measured frames follow it from this clock edge, where the detector steps
+FIRST_MEASURED_EDGE = 110
 
 
 def controller_frames(waves, record, vdd):
@@ -85,27 +86,29 @@ def transfer(folder, vdd):
     power = vector(waves, "power")
     record = channel_record(waves, vdd)
     edges, controller_counts = controller_frames(waves, record, vdd)
-    if edges[0] != FIRST_FRAME_EDGE:
-        raise WaveformError(f"the controller's first frame starts at edge {edges[0]}, "
-                            f"the detector steps at edge {FIRST_FRAME_EDGE}")
+    count_mismatch = sum(int(count != record.count(first, last))
+                         for count, first, last in zip(controller_counts, edges, edges[1:]))
+    start_up_edge = edges[0]
+    edges = edges[1:]
+    if edges[0] != FIRST_MEASURED_EDGE:
+        raise WaveformError(f"the controller's second frame starts at edge {edges[0]}, "
+                            f"the detector steps at edge {FIRST_MEASURED_EDGE}")
     if len(edges) < TRANSFER_FRAMES + 1:
-        raise WaveformError(f"the controller framed {len(edges) - 1} frames, "
+        raise WaveformError(f"the controller framed {len(edges) - 1} frames after start-up, "
                             f"{TRANSFER_FRAMES} needed")
 
     lines, charges, results, currents = [], [], [], []
-    count_mismatch = 0
     for frame in range(TRANSFER_FRAMES):
         first, last = edges[frame], edges[frame + 1]
         start, stop = record.rising[first], record.rising[last]
         charge = charge_between(time, current, start, stop)
         result, packets = record.result(first, last)
-        count_mismatch += int(controller_counts[frame] != packets)
         charges.append(charge)
         results.append(result)
         currents.append(charge / (stop - start))
         lines.append((f"d_frame{frame + 1}", result))
         lines.append((f"n_frame{frame + 1}", packets))
-        lines.append((f"count_frame{frame + 1}", controller_counts[frame]))
+        lines.append((f"count_frame{frame + 1}", controller_counts[frame + 1]))
         lines.append((f"current_frame{frame + 1}_na", 1e9 * charge / (stop - start)))
 
     # power over the 500 nA frame
@@ -115,7 +118,7 @@ def transfer(folder, vdd):
 
     # FIRE follows DEC once the controller lets packets fire
     dec = vector(waves, "v(xdut.xcore.dec)")
-    lines.append(("fire_dec_mismatch", record.fire_dec_mismatches(dec, vdd, first=edges[0])))
+    lines.append(("fire_dec_mismatch", record.fire_dec_mismatches(dec, vdd, first=start_up_edge)))
     lines.append(("count_mismatch", count_mismatch))
     lines.append(("frame_error_pct", figures.frame_error_pct(charges, results)))
     lines.append(("inl_pct", figures.inl_pct(currents, results)))

@@ -45,14 +45,14 @@ def test_dec_of_another_length_fails():
 
 def test_transfer_prints_the_count(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    waves, _ = channel_model.run(CURRENTS, stray_fires=(300,))
+    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10, stray_fires=(300,))
     waves["power"] = np.full_like(waves["time"], 0.3e-3)
     write_raw(tmp_path / "transfer.raw", waves)
     assert dict(posts.transfer(tmp_path, channel_model.VDD))["fire_dec_mismatch"] == 1
 
 
 def test_transfer_without_dec_fails(tmp_path):
-    waves, _ = channel_model.run(CURRENTS)
+    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10)
     del waves["v(xdut.xcore.dec)"]
     waves["power"] = np.full_like(waves["time"], 0.3e-3)
     write_raw(tmp_path / "transfer.raw", waves)

@@ -20,7 +20,7 @@ def environment(tmp_path, monkeypatch):
 
 
 def transfer_raw(folder, **options):
-    waves, _ = channel_model.run(CURRENTS, **options)
+    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10, **options)
     waves["power"] = np.full_like(waves["time"], 0.3e-3)
     write_raw(folder / "transfer.raw", waves)
 
@@ -62,7 +62,7 @@ def test_transfer_without_data_fails(environment, capsys, monkeypatch):
 
 
 def test_transfer_with_too_few_frames_fails(environment):
-    waves, _ = channel_model.run(CURRENTS[:2])
+    waves, _ = channel_model.run(CURRENTS[:3], start_up_cycles=10)
     waves["power"] = np.zeros_like(waves["time"])
     write_raw(environment / "transfer.raw", waves)
     with pytest.raises(WaveformError, match="framed 2 frames"):
@@ -70,9 +70,9 @@ def test_transfer_with_too_few_frames_fails(environment):
 
 
 def test_transfer_checks_the_controller_count(environment):
-    transfer_raw(environment, count_offsets={1: 1, 3: -1})
+    transfer_raw(environment, count_offsets={0: 1, 2: 1, 4: -1})
     result = figures_of(posts.transfer(environment, 1.8))
-    assert result["count_mismatch"] == 2
+    assert result["count_mismatch"] == 3
     assert result["count_frame2"] == result["n_frame2"] + 1
     assert result["count_frame4"] == result["n_frame4"] - 1
 
@@ -86,7 +86,7 @@ def test_transfer_on_an_ideal_controller(environment):
 
 
 def test_transfer_without_the_strobe_fails(environment):
-    waves, _ = channel_model.run(CURRENTS)
+    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10)
     waves["power"] = np.zeros_like(waves["time"])
     waves["v(frame)"] = np.zeros_like(waves["time"])
     write_raw(environment / "transfer.raw", waves)
@@ -96,10 +96,10 @@ def test_transfer_without_the_strobe_fails(environment):
 
 def test_transfer_with_frames_off_the_detector_schedule_fails(environment):
     # a controller that starts framing one cycle early misses the current steps
-    waves, _ = channel_model.run(CURRENTS, start_up_cycles=24)
+    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=9)
     waves["power"] = np.zeros_like(waves["time"])
     write_raw(environment / "transfer.raw", waves)
-    with pytest.raises(WaveformError, match="edge 24"):
+    with pytest.raises(WaveformError, match="edge 109"):
         posts.transfer(environment, 1.8)
 
 
