@@ -68,9 +68,9 @@ def relative(path):
 
 
 def printed_figures(folder):
-    """Every 'name = number' line of the deck's and the post's logs."""
+    """Every 'name = number' line of the deck's, the post's and a command bench's logs."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue
