@@ -45,8 +45,7 @@ The frame result, in packets, is
 where N is the number of FIRE samples in the frame (the controller's count) and RESIDUE_STEP
 is 0.2095 V, the follower's gain of 0.838 times 50 fC / 200 fF. RESIDUE_STEP is a design
 constant that no measurement trims. RES is read 0.5 ns before each frame boundary, ahead of
-the comparator's kickback. Full scale is 1 uA over one frame, 4 pC or 80 packets. The channel
-converts up to about 1.07 uA at ff_hot, where the packet is smallest.
+the comparator's kickback. Full scale is 1 uA over one frame, 4 pC or 80 packets.
 
 Pins
 ----
