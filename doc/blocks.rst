@@ -688,8 +688,10 @@ ff_hot   8.843, 8.822      44.248, 44.058    88.478, 88.198
 At ff_hot the channel's D is 0.3 % below the model's at 500 nA and 1 uA, as if its packet were
 45.35 fC rather than the 45.21 fC that packet_charge reads. The transfer bench's frames from
 500 nA to 1 uA at ff_hot (Integration of the channel benches) give 45.34 to 45.39 fC as well,
-so the difference lies between the packet deck and the channel, not in the model. Its cause has not been found. The packet deck holds VG with an
-ideal source, where the channel has the amplifier's virtual ground.
+so the difference lies between the packet deck and the channel, not in the model. Its cause
+has not been found. The packet deck holds VG with an ideal source, where the channel has the
+amplifier's virtual ground. The CI run of commit c96fba3, with the VG copy's reset switch in
+place, read 0.357 % FS at ff_hot, 0.028 at tt and 0.015 at ss_cold.
 
 A planted fault, feedback_plate_size, enters Cfb in the feedback schematic at the packet
 plate's 4.85 um where 9.85 um was meant. The feedback deck then reads 50 fF, each packet moves
