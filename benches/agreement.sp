@@ -18,15 +18,8 @@ idetector 0 det_src pwl(0 100n 5010.0n 100n 5010.2n 500n 9010.0n 500n 9010.2n 1u
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
-* integration as in the transfer bench: gear, reltol 3e-4, a 0.5 ns step limit and
-* breakpoints from 1.5 to 5 ns after every CLK edge, where the FIRE latch takes CLKD
-.options method=gear reltol=3e-4
-vguard_a guard_a 0 pulse(0 1 11.6n 0.1n 0.1n 0.6n 40n)
-vguard_b guard_b 0 pulse(0 1 12.8n 0.1n 0.1n 0.6n 40n)
-vguard_c guard_c 0 pulse(0 1 14.0n 0.1n 0.1n 0.6n 40n)
-rguard_a guard_a 0 1k
-rguard_b guard_b 0 1k
-rguard_c guard_c 0 1k
+* integration as in the transfer bench, with its 0.5 ns step limit
+.include benches/channel_integration.spice
 
 .control
 set num_threads=1

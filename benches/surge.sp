@@ -22,19 +22,9 @@ vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
 * integration as in the transfer bench
-.options method=gear reltol=3e-4
+.include benches/channel_integration.spice
 .param step_limit=0.5n
 .csparam step_limit={step_limit}
-
-* ngspice takes breakpoints only at source edges, and CLKD is internal: this source, on a net
-* of its own, adds breakpoints from 1.5 to 5 ns after every CLK edge, so no long step spans the
-* FIRE latch's clock edge at any corner
-vguard_a guard_a 0 pulse(0 1 11.6n 0.1n 0.1n 0.6n 40n)
-vguard_b guard_b 0 pulse(0 1 12.8n 0.1n 0.1n 0.6n 40n)
-vguard_c guard_c 0 pulse(0 1 14.0n 0.1n 0.1n 0.6n 40n)
-rguard_a guard_a 0 1k
-rguard_b guard_b 0 1k
-rguard_c guard_c 0 1k
 
 .control
 set num_threads=1

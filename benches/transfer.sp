@@ -40,23 +40,10 @@ idetector 0 det_src pwl(0 10n 8410.0n 10n 8410.2n 100n 12410.0n 100n 12410.2n 50
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
-* gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
-* across the internal CLKD edge flipped the FIRE latch at the cold corners. With the default
-* reltol of 1e-3, D at 1 uA moved by up to 0.07 packets between step limits; 3e-4 holds it
-* within 0.0024 packets when the limit is halved
-.options method=gear reltol=3e-4
+* integration shared by the channel transients, with a 0.5 ns step limit
+.include benches/channel_integration.spice
 .param step_limit=0.5n
 .csparam step_limit={step_limit}
-
-* ngspice takes breakpoints only at source edges, and CLKD is internal: this source, on a net
-* of its own, adds breakpoints from 1.5 to 5 ns after every CLK edge, so no long step spans the
-* FIRE latch's clock edge at any corner
-vguard_a guard_a 0 pulse(0 1 11.6n 0.1n 0.1n 0.6n 40n)
-vguard_b guard_b 0 pulse(0 1 12.8n 0.1n 0.1n 0.6n 40n)
-vguard_c guard_c 0 pulse(0 1 14.0n 0.1n 0.1n 0.6n 40n)
-rguard_a guard_a 0 1k
-rguard_b guard_b 0 1k
-rguard_c guard_c 0 1k
 
 .control
 set num_threads=1

@@ -73,7 +73,7 @@ Findings
      - misses the CI aim
      - One transient per bench after one start-up, the step cap only in the settle bench,
        faults aimed at short benches.
-     - CPU times stated in the README (transfer, 21 us, about 1.5 minutes a run)
+     - CPU times stated in the README (transfer, 24.45 us with the controller cosimulated)
    * - R9
      - The sampled noise was about 600 electrons a frame with 60 fF at OUT, and .noise reads
        low or nan with a fully-on nfet_g5v0d10v5.

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import design, figures
 from .frames import frame_result
-from .posts import START_UP_CYCLES, channel_record, charge_between, fire_dec, serve
+from .posts import START_UP_CYCLES, channel_record, fire_dec, measure_frames, serve
 from .rawfile import WaveformError, read, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -218,15 +218,8 @@ def transistor_results(folder, vdd):
     time = vector(waves, "time")
     current = vector(waves, "i(vdetector)")
     record = channel_record(waves, vdd)
-    currents, results = [], []
-    for frame in range(len(AGREEMENT_CURRENTS)):
-        first = START_UP_CYCLES + frame * design.FRAME_CYCLES
-        last = first + design.FRAME_CYCLES
-        if last >= len(record.rising):
-            raise WaveformError(f"frame {frame + 1} is not complete")
-        start, stop = record.rising[first], record.rising[last]
-        currents.append(charge_between(time, current, start, stop) / (stop - start))
-        results.append(record.result(first, last)[0])
+    edges = START_UP_CYCLES + design.FRAME_CYCLES * np.arange(len(AGREEMENT_CURRENTS) + 1)
+    _, currents, results, _ = zip(*measure_frames(record, time, current, edges))
     return np.array(currents), np.array(results), fire_dec(waves, record, vdd)
 
 

@@ -59,6 +59,19 @@ COUNT_BITS = 7
 FIRST_MEASURED_EDGE = 110
 
 
+def measure_frames(record, time, current, edges):
+    """Charge, mean current, D and FIRE count of each frame between successive edges."""
+    frames = []
+    for index, (first, last) in enumerate(zip(edges, edges[1:]), start=1):
+        if last >= len(record.rising):
+            raise WaveformError(f"frame {index} (from edge {first}) is not complete")
+        start, stop = record.rising[first], record.rising[last]
+        charge = charge_between(time, current, start, stop)
+        result, packets = record.result(first, last)
+        frames.append((charge, charge / (stop - start), result, packets))
+    return frames
+
+
 def controller_frames(waves, record, vdd):
     """Frame boundaries from the controller's strobe, and the count it gave for each frame.
 
@@ -97,19 +110,14 @@ def transfer(folder, vdd):
         raise WaveformError(f"the controller framed {len(edges) - 1} frames after start-up, "
                             f"{TRANSFER_FRAMES} needed")
 
-    lines, charges, results, currents = [], [], [], []
-    for frame in range(TRANSFER_FRAMES):
-        first, last = edges[frame], edges[frame + 1]
-        start, stop = record.rising[first], record.rising[last]
-        charge = charge_between(time, current, start, stop)
-        result, packets = record.result(first, last)
-        charges.append(charge)
-        results.append(result)
-        currents.append(charge / (stop - start))
-        lines.append((f"d_frame{frame + 1}", result))
-        lines.append((f"n_frame{frame + 1}", packets))
-        lines.append((f"count_frame{frame + 1}", controller_counts[frame + 1]))
-        lines.append((f"current_frame{frame + 1}_na", 1e9 * charge / (stop - start)))
+    frames = measure_frames(record, time, current, edges[:TRANSFER_FRAMES + 1])
+    charges, currents, results, _ = zip(*frames)
+    lines = []
+    for index, (_, mean, result, packets) in enumerate(frames, start=1):
+        lines.append((f"d_frame{index}", result))
+        lines.append((f"n_frame{index}", packets))
+        lines.append((f"count_frame{index}", controller_counts[index]))
+        lines.append((f"current_frame{index}_na", 1e9 * mean))
 
     # power over the 500 nA frame
     middle = int(np.argmin(np.abs(np.array(currents) - 500e-9)))
