@@ -45,8 +45,11 @@ plots: layout
 	$(PYTHON) doc/plots/curves.py $(foreach run,$(PLOT_RUN),--run $(run)) \
 	  --layout-python $(PICTURE_PYTHON)
 
+# the main job: one transfer run at tt, nominal devices
 sim: netlists layout controller
-	signoff sim signoff/stepic.toml transfer --corner tt
+	@echo "sim: the transfer bench once at tt (21 us of channel transient, five frames from 10 nA to 1 uA)."
+	@echo "sim: it takes about SIM_MINUTES minutes of one core."
+	signoff sim signoff/stepic.toml transfer --corner tt --samples 0
 
 # every block bench at every crossing corner, outside CI; the logs are the record
 CROSSED_BENCHES := clamp buffer feedback ota_loop ota_swing vgcopy packet_charge packet_timing comparator_decision

@@ -25,8 +25,14 @@ cdetector det_pin 0 200f
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector)
 tran 1n 13.02u 0 0.5n
+let time_points = length(time)
+let cycle_points = time_points * 40n / time[time_points - 1]
+echo "time_points = $&time_points"
+echo "cycle_points = $&cycle_points"
 set filetype=binary
 write agreement.raw v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector)
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

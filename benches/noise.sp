@@ -43,6 +43,8 @@ write clamp_ac.raw v(res_pin) v(det_pin) v(vg)
 op
 let out_op_v = v(out)
 echo "out_op_v = $&out_op_v"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

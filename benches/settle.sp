@@ -23,8 +23,14 @@ cdetector det_pin 0 200f
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(xdut.xcore.dec) v(xdut.vg) v(xdut.xcore.ph2)
 tran 20p 1.2u
+let time_points = length(time)
+let cycle_points = time_points * 40n / time[time_points - 1]
+echo "time_points = $&time_points"
+echo "cycle_points = $&cycle_points"
 set filetype=binary
 write settle.raw v(clk_pin) v(fire_pin) v(xdut.xcore.dec) v(xdut.vg) v(xdut.xcore.ph2)
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

@@ -30,8 +30,14 @@ cdetector det_pin 0 200f
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
 tran 1n 12.2u 0 $&step_limit
+let time_points = length(time)
+let cycle_points = time_points * 40n / time[time_points - 1]
+echo "time_points = $&time_points"
+echo "cycle_points = $&cycle_points"
 set filetype=binary
 write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

@@ -77,3 +77,7 @@ done
 echo "violations = $((route + antenna + drc))"
 echo "setup_slack_ns = $(printf '%s\n' $setup | sort -g | head -n 1)"
 echo "hold_slack_ns = $(printf '%s\n' $hold | sort -g | head -n 1)"
+
+# cpu of this script and every tool it ran
+times > "$work/times.txt"
+python3 -m stepic.cputime --times "$work/times.txt"

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design, figures
+from .cputime import own_and_children_seconds
 from .frames import frame_result
 from .posts import START_UP_CYCLES, channel_record, fire_dec, measure_frames, serve
 from .rawfile import WaveformError, read, vector
@@ -56,7 +57,8 @@ def compose_deck(body, header, netlist):
     lines = body.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ModelError("a deck must begin with its title line")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:], ""])
+    body_lines = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body_lines, ""])
 
 
 def ngspice(folder, name, body, header, netlist):
@@ -210,7 +212,8 @@ def sweep(folder, vdd):
     write_csv(folder / "sweep.csv", ("current_na", "d_packets", "inl_pct"),
               zip(1e9 * currents, results, profile))
     return parameter_lines(parameters) + [("currents", len(currents)),
-                                          ("inl_pct", float(np.max(np.abs(profile))))]
+                                          ("inl_pct", float(np.max(np.abs(profile)))),
+                                          ("cpu_s", own_and_children_seconds())]
 
 
 def transistor_results(folder, vdd):
@@ -235,7 +238,7 @@ def agreement(folder, vdd):
         channel.kill()
         channel.communicate()
         raise
-    finish(channel, folder, "agreement")
+    channel_figures = finish(channel, folder, "agreement")
 
     _, model = model_results(frames)
     currents, transistor, mismatches = transistor_results(folder, vdd)
@@ -249,6 +252,11 @@ def agreement(folder, vdd):
         lines += [(f"d_model_frame{index}", ours), (f"d_transistor_frame{index}", theirs)]
     lines += [("fire_dec_mismatch", mismatches),
               ("error_pct", agreement_error_pct(model, transistor))]
+    for name in ("cpu_s", "time_points", "cycle_points"):
+        if name not in channel_figures:
+            raise ModelError(f"the channel transient printed no {name}")
+        lines.append((f"channel_{name}", channel_figures[name]))
+    lines += [("cpu_s", own_and_children_seconds())]
     return lines
 
 

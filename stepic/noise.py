@@ -138,11 +138,9 @@ def noise(folder, vdd):
     packets = detector_current * design.FRAME / design.PACKET_CHARGE
     packets_e = figures.packet_electrons(packets, kelvin)
     copy_e = copy_sampled_electrons(copy_spectra, packets, kelvin)
-    total = math.sqrt(circuit_e ** 2 + clamp_e ** 2 + packets_e ** 2)
+    total = math.sqrt(circuit_e ** 2 + clamp_e ** 2 + packets_e ** 2 + copy_e ** 2)
 
-    # the VG copy's sampled term is outside the row's figure, so it is added only to the next one
-    lines = [("noise_e", total), ("noise_with_copy_e", math.hypot(total, copy_e)),
-             ("noise_circuit_e", circuit_e), ("noise_ota_e", ota_e)]
+    lines = [("noise_e", total), ("noise_circuit_e", circuit_e), ("noise_ota_e", ota_e)]
     if "amplifier" in shares:
         print("note: the amplifier is extracted, so its devices are not split into groups")
     else:

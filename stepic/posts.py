@@ -54,9 +54,9 @@ def fire_dec(waves, record, vdd):
 
 COUNT_BITS = 7
 
-# the controller's first frame holds the start-up packets that lift OUT from VG's level into
-# the window, and the measured frames follow it from this clock edge, where the detector steps
-FIRST_MEASURED_EDGE = 110
+# the controller frames from edge 10, after its 8 reset cycles and one with fire_en rising
+CONTROLLER_FIRST_EDGE = 10
+CONTROLLER_FRAMES = 2
 
 
 def measure_frames(record, time, current, edges):
@@ -98,25 +98,13 @@ def transfer(folder, vdd):
     current = vector(waves, "i(vdetector)")
     power = vector(waves, "power")
     record = channel_record(waves, vdd)
-    edges, controller_counts = controller_frames(waves, record, vdd)
-    count_mismatch = sum(int(count != record.count(first, last))
-                         for count, first, last in zip(controller_counts, edges, edges[1:]))
-    start_up_edge = edges[0]
-    edges = edges[1:]
-    if edges[0] != FIRST_MEASURED_EDGE:
-        raise WaveformError(f"the controller's second frame starts at edge {edges[0]}, "
-                            f"the detector steps at edge {FIRST_MEASURED_EDGE}")
-    if len(edges) < TRANSFER_FRAMES + 1:
-        raise WaveformError(f"the controller framed {len(edges) - 1} frames after start-up, "
-                            f"{TRANSFER_FRAMES} needed")
-
-    frames = measure_frames(record, time, current, edges[:TRANSFER_FRAMES + 1])
+    edges = START_UP_CYCLES + design.FRAME_CYCLES * np.arange(TRANSFER_FRAMES + 1)
+    frames = measure_frames(record, time, current, edges)
     charges, currents, results, _ = zip(*frames)
     lines = []
     for index, (_, mean, result, packets) in enumerate(frames, start=1):
         lines.append((f"d_frame{index}", result))
         lines.append((f"n_frame{index}", packets))
-        lines.append((f"count_frame{index}", controller_counts[index]))
         lines.append((f"current_frame{index}_na", 1e9 * mean))
 
     # power over the 500 nA frame
@@ -124,13 +112,35 @@ def transfer(folder, vdd):
     start, stop = record.rising[edges[middle]], record.rising[edges[middle + 1]]
     energy = charge_between(time, power, start, stop)
 
-    # FIRE follows DEC once the controller lets packets fire
-    dec = vector(waves, "v(xdut.xcore.dec)")
-    lines.append(("fire_dec_mismatch", record.fire_dec_mismatches(dec, vdd, first=start_up_edge)))
-    lines.append(("count_mismatch", count_mismatch))
+    lines.append(("fire_dec_mismatch", fire_dec(waves, record, vdd)))
     lines.append(("frame_error_pct", figures.frame_error_pct(charges, results)))
     lines.append(("inl_pct", figures.inl_pct(currents, results)))
     lines.append(("power_mw", 1e3 * energy / (stop - start)))
+    return lines
+
+
+def controller(folder, vdd):
+    """The controller's count against the FIRE samples of each frame it framed, FIRE against
+    DEC once it lets packets fire, and FIRE before it does."""
+    waves = read(folder / "controller.raw")
+    record = channel_record(waves, vdd)
+    edges, counts = controller_frames(waves, record, vdd)
+    if edges[0] != CONTROLLER_FIRST_EDGE:
+        raise WaveformError(f"the controller's first frame starts at edge {edges[0]}, "
+                            f"not {CONTROLLER_FIRST_EDGE}")
+    if len(counts) < CONTROLLER_FRAMES:
+        raise WaveformError(f"the controller framed {len(counts)} frames, "
+                            f"{CONTROLLER_FRAMES} needed")
+    lines = []
+    mismatches = 0
+    for index, (count, first, last) in enumerate(zip(counts, edges, edges[1:]), start=1):
+        fires = record.count(first, last)
+        mismatches += int(count != fires)
+        lines += [(f"count_frame{index}", count), (f"n_frame{index}", fires)]
+    dec = vector(waves, "v(xdut.xcore.dec)")
+    lines.append(("fires_before_enable", record.count(0, edges[0])))
+    lines.append(("fire_dec_mismatch", record.fire_dec_mismatches(dec, vdd, first=edges[0])))
+    lines.append(("count_mismatch", mismatches))
     return lines
 
 
@@ -199,7 +209,8 @@ def surge(folder, vdd):
             ("d_counted", counted), ("d_expected", expected), ("charge_error_pct", charge_error)]
 
 
-POSTS = {"transfer": transfer, "settle": settle, "surge": surge, "noise": noise}
+POSTS = {"transfer": transfer, "controller": controller, "settle": settle, "surge": surge,
+         "noise": noise}
 
 
 def serve(argv, runs, module, kind, errors=(WaveformError, ValueError)):

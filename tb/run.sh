@@ -38,3 +38,7 @@ echo "reset test on the RTL"
 run reset_rtl unknown_outputs rtl/stepic_frame.sv tb/stepic_frame_reset_tb.sv
 echo "reset test on generic gates"
 run reset_gates unknown_outputs $gates tb/stepic_frame_reset_tb.sv
+
+# cpu of this script and every tool it ran
+times > "$work/times.txt"
+python3 -m stepic.cputime --times "$work/times.txt"

@@ -20,9 +20,14 @@ def environment(tmp_path, monkeypatch):
 
 
 def transfer_raw(folder, **options):
-    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10, **options)
+    waves, _ = channel_model.run(CURRENTS, **options)
     waves["power"] = np.full_like(waves["time"], 0.3e-3)
     write_raw(folder / "transfer.raw", waves)
+
+
+def controller_raw(folder, start_up_cycles=posts.CONTROLLER_FIRST_EDGE, **options):
+    waves, _ = channel_model.run([10e-9, 1e-6], start_up_cycles=start_up_cycles, **options)
+    write_raw(folder / "controller.raw", waves)
 
 
 def figures_of(lines):
@@ -62,45 +67,50 @@ def test_transfer_without_data_fails(environment, capsys, monkeypatch):
 
 
 def test_transfer_with_too_few_frames_fails(environment):
-    waves, _ = channel_model.run(CURRENTS[:3], start_up_cycles=10)
+    waves, _ = channel_model.run(CURRENTS[:3])
     waves["power"] = np.zeros_like(waves["time"])
     write_raw(environment / "transfer.raw", waves)
-    with pytest.raises(WaveformError, match="framed 2 frames"):
+    with pytest.raises(WaveformError, match="frame 4 .* is not complete"):
         posts.transfer(environment, 1.8)
 
 
-def test_transfer_checks_the_controller_count(environment):
-    transfer_raw(environment, count_offsets={0: 1, 2: 1, 4: -1})
-    result = figures_of(posts.transfer(environment, 1.8))
-    assert result["count_mismatch"] == 3
-    assert result["count_frame2"] == result["n_frame2"] + 1
-    assert result["count_frame4"] == result["n_frame4"] - 1
+def test_controller_count_mismatch_shows(environment):
+    controller_raw(environment, count_offsets={1: -1})
+    result = figures_of(posts.controller(environment, 1.8))
+    assert result["count_mismatch"] == 1
+    assert result["count_frame2"] == result["n_frame2"] - 1
 
 
-def test_transfer_on_an_ideal_controller(environment):
-    transfer_raw(environment)
-    result = figures_of(posts.transfer(environment, 1.8))
+def test_controller_on_an_ideal_channel(environment):
+    controller_raw(environment)
+    result = figures_of(posts.controller(environment, 1.8))
     assert result["count_mismatch"] == 0
-    for frame in range(1, 6):
+    assert result["fire_dec_mismatch"] == 0
+    assert result["fires_before_enable"] == 0
+    assert result["n_frame2"] == pytest.approx(80, abs=1)
+    for frame in (1, 2):
         assert result[f"count_frame{frame}"] == result[f"n_frame{frame}"]
 
 
-def test_transfer_without_the_strobe_fails(environment):
-    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=10)
-    waves["power"] = np.zeros_like(waves["time"])
+def test_controller_without_the_strobe_fails(environment):
+    waves, _ = channel_model.run([10e-9, 1e-6], start_up_cycles=posts.CONTROLLER_FIRST_EDGE)
     waves["v(frame)"] = np.zeros_like(waves["time"])
-    write_raw(environment / "transfer.raw", waves)
+    write_raw(environment / "controller.raw", waves)
     with pytest.raises(WaveformError, match="never rises"):
-        posts.transfer(environment, 1.8)
+        posts.controller(environment, 1.8)
 
 
-def test_transfer_with_frames_off_the_detector_schedule_fails(environment):
-    # a controller that starts framing one cycle early misses the current steps
-    waves, _ = channel_model.run(CURRENTS[:1] + CURRENTS, start_up_cycles=9)
-    waves["power"] = np.zeros_like(waves["time"])
-    write_raw(environment / "transfer.raw", waves)
-    with pytest.raises(WaveformError, match="edge 109"):
-        posts.transfer(environment, 1.8)
+def test_controller_framing_a_cycle_early_fails(environment):
+    controller_raw(environment, start_up_cycles=posts.CONTROLLER_FIRST_EDGE - 1)
+    with pytest.raises(WaveformError, match="starts at edge 9"):
+        posts.controller(environment, 1.8)
+
+
+def test_controller_with_one_frame_fails(environment):
+    waves, _ = channel_model.run([10e-9], start_up_cycles=posts.CONTROLLER_FIRST_EDGE)
+    write_raw(environment / "controller.raw", waves)
+    with pytest.raises(WaveformError, match="framed 1 frames"):
+        posts.controller(environment, 1.8)
 
 
 def test_unknown_bench(capsys):
@@ -188,7 +198,7 @@ def test_noise_known_answer(environment):
     assert result["noise_clamp_raw_e"] == pytest.approx(electrons(2 * 1e-18 * frequency[-1]), rel=0.01)
     assert result["clamp_ron_ohm"] == pytest.approx(1500.0)
     total = math.sqrt(result["noise_circuit_e"] ** 2 + result["noise_clamp_e"] ** 2
-                      + result["noise_packets_e"] ** 2)
+                      + result["noise_packets_e"] ** 2 + result["noise_copy_sampled_e"] ** 2)
     assert result["noise_e"] == pytest.approx(total)
 
 
@@ -200,7 +210,9 @@ def test_noise_copy_sampled_known_answer(environment):
     variance = 1e-18 * (frequency[-1] - frequency[0]) + 1.380649e-23 * 300.15 / 200e-15
     expected = math.sqrt(0.8 * variance) * 50e-15 / design.ELECTRON_CHARGE
     assert result["noise_copy_sampled_e"] == pytest.approx(expected, rel=1e-3)
-    assert result["noise_with_copy_e"] == pytest.approx(math.hypot(result["noise_e"], expected))
+    others = math.sqrt(result["noise_circuit_e"] ** 2 + result["noise_clamp_e"] ** 2
+                       + result["noise_packets_e"] ** 2)
+    assert result["noise_e"] == pytest.approx(math.hypot(others, expected))
 
 
 def test_noise_of_a_drawn_amplifier_is_one_group(environment):

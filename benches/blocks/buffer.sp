@@ -34,5 +34,7 @@ let error = abs(v(res) - res_final)
 meas tran settle_at when error=1m fall=last
 let settle = 1e9 * (settle_at - 200.1n)
 echo "settle_1mv_ns = $&settle"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -21,6 +21,8 @@ dc isink 1u 10n -10n
 meas dc vg_surge_1ua find v(vg2) at=1u
 meas dc vg_surge_100na find v(vg2) at=100n
 meas dc vg_surge_10na find v(vg2) at=10n
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

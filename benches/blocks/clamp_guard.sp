@@ -28,6 +28,8 @@ meas tran det_end_v find v(det) at=40u
 let last = length(i(vsense)) - 1
 let sink = i(vsense)[last] * 1e9
 echo "sink_na = $&sink"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

@@ -83,5 +83,7 @@ let lag_mv = 1e3 * (lag_a + lag_b) / 2
 let lag_ns = lag_mv / 5
 echo "lag_mv = $&lag_mv"
 echo "lag_ns = $&lag_ns"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

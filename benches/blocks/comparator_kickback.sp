@@ -42,5 +42,7 @@ foreach start 140 340 540
   let worst = max(worst, max(kick_rise, kick_fall))
 end
 echo "kickback_mv = $&worst"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

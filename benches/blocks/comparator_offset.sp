@@ -38,5 +38,7 @@ let offset = 1000 * ((trip_up + trip_down) / 2 - 0.8)
 let hysteresis = 1000 * (trip_up - trip_down)
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hysteresis"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -33,6 +33,8 @@ echo "leak_vg_na = $&leak_vg_na"
 ac lin 1 1meg 1meg
 let cfb_ff = 1e15 * abs(i(vvg)) / (2 * pi * 1e6)
 echo "cfb_ff = $&cfb_ff"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 
 .end

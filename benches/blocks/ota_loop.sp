@@ -106,5 +106,7 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_light_mhz = $&ugf_light_mhz"
 echo "phase_margin_light_deg = $&phase_margin_light_deg"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

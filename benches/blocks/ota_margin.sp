@@ -46,5 +46,7 @@ let ugf_mhz = ugf/1e6
 let phase_margin_deg = 180 + phase_at_ugf
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -43,5 +43,7 @@ let vg_settle_ns = (t_last - 5n)*1e9
 let vg_jump_mv = (vg_rest - vg_min)*1e3
 echo "vg_jump_mv = $&vg_jump_mv"
 echo "vg_settle_ns = $&vg_settle_ns"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -78,5 +78,7 @@ end
 let sat_margin_mv = sat_margin*1e3
 echo "gain_min_db = $&gain_min_db"
 echo "sat_margin_mv = $&sat_margin_mv"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -266,5 +266,7 @@ echo "vcopy_error_vg_high_mv = $&vcopy_error_vg_high_mv"
 echo "q_history_fc = $&q_history_fc"
 echo "q_after_fired_fc = $&q_after_fired_fc"
 echo "q_after_quiet_fc = $&q_after_quiet_fc"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

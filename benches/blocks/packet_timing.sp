@@ -145,5 +145,7 @@ let idd_nofire_ua = -1e6 * idd_nofire
 let idd_fire_ua = -1e6 * idd_fire
 echo "idd_nofire_ua = $&idd_nofire_ua"
 echo "idd_fire_ua = $&idd_fire_ua"
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end

@@ -75,5 +75,7 @@ op
 let idd = -i(vsup) * 1e6
 echo "supply_ua = $&idd"
 
+rusage accept
+shell python3 $ROOT/stepic/cputime.py
 .endc
 .end
