@@ -7,6 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
+MIM_CELLS := stepic_packet
+MIM_NETLISTS := $(patsubst %,build/mim/%.spice,$(MIM_CELLS))
 
 .PHONY: all netlists layout sim crossed test pytest signoff clean
 
@@ -20,13 +22,20 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MIM_NETLISTS)
 
 # each script draws one cell in the current folder and saves CELL.mag and CELL.gds
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	@test -s $@ && test -s $(basename $@).mag
+
+# the netlist that every bench simulates for a drawn cell with a MIM: Magic's extraction less
+# the wiring capacitor that it puts beside each MIM, which the device model already holds
+build/mim/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml stepic/mim.py
+	@mkdir -p build/mim/magic
+	signoff extract signoff/$*.toml $* --to build/mim/magic --out build/mim/log/$*
+	$(PYTHON) -m stepic.mim build/mim/magic/$*.spice $@
 
 # a PNG of every drawn cell under doc/, with the klayout module that $PYTHON_EXE has
 PICTURE_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
