@@ -275,9 +275,10 @@ Packet subtractor (stepic_packet, stepic_phases, stepic_vgcopy)
 The packet subtractor is three leaf cells. The packet cell (stepic_packet) holds one 50 fF
 cap_mim_m3_1 (4.85 x 4.85 um) with its top plate (TOP, the capm terminal) on the VG side, and
 the seven switches that move its plates. It is drawn. The phase generator (stepic_phases) makes
-CLKD from CLK with a two-inverter delay line, latches FIRE from DEC and FIRE_EN on the rising
-edge of CLKD, and drives the switches. The VG copy (stepic_vgcopy) recharges TOP to the level
-VG had when the plate last left it. Both stay schematics.
+CLKD from CLK with one slow inverter and a restoring inverter, holds FIRE (DEC and FIRE_EN) in a
+latch that is open while CLKD is low, and drives each switch from the gate that decides it. The
+VG copy (stepic_vgcopy) recharges TOP to the level VG had when the plate last left it. Both stay
+schematics.
 
 ============ ============================= =================================================
 Phase        When                          Switches
@@ -385,19 +386,19 @@ double count.
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge, extracted (fC)       52.56    60.46    45.21    50 within 2 % at tt,
+packet charge, extracted (fC)       52.46    60.42    45.15    50 within 2 % at tt,
                                                                42 at ff_hot
-packet charge at VG after a surge   52.62    60.40    45.32    same as at rest
+packet charge at VG after a surge   52.34    60.16    44.91    same as at rest
 (fC)
-spread of fired packets (fC)        0.047    0.081    0.058    same every packet
-largest no-fire charge (fC)         0.0042   0.0005   0.0011
+spread of fired packets (fC)        0.037    0.073    0.015    same every packet
+largest no-fire charge (fC)         0.0033   0.0004   0.0027
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-charge injection into VG (fC)       -0.036   -0.040   -0.169   1
-CLKD after CLK (packet_timing, ns)  2.51     3.67     1.91     0.5 after the decision
-non-overlap, 1 to 2 (ns)            0.79     1.19     0.61     0.5 at ff_hot
-non-overlap, 2 to 1 (ns)            0.81     1.22     0.63     0.5 at ff_hot
-supply current with the bias        75       71       78
+charge injection into VG (fC)       -0.066   -0.119   -0.243   1
+CLKD after CLK (packet_timing, ns)  2.79     3.86     2.12     0.5 after the decision
+non-overlap, 1 to 2 (ns)            0.88     1.44     0.62     0.5 at ff_hot
+non-overlap, 2 to 1 (ns)            0.91     1.68     0.59     0.5 at ff_hot
+supply current with the bias        74       70       77
 follower, no packet (packet_timing,
 uA)
 =================================== ======== ======== ======== ==========================
@@ -495,7 +496,7 @@ a quiet cycle (packet_charge, fC)
 packet charge, extracted (packet_charge,    45.4         ss_cold_passives_low        42
 fC)
 FIRE against charge moved (packet_charge)   0            every crossing              0
-non-overlap (packet_timing, ns)             0.62         ff_hot_passives_high        0.5
+non-overlap (packet_timing, ns)             0.62         fs_hot_high                 0.5
 comparator decision at 1 mV (comparator_    0.90         fs_cold_low                 1.5
 decision, ns)
 reset settling of OUT (feedback, ns)        48.4         fs_cold_low                 100

@@ -337,3 +337,59 @@ packet, while the residue term converts the same rise of OUT at the nominal RESI
 drawn packet is 52.6 fC at tt, so the two disagree by 2 x 0.05 packets. In later frames OUT
 starts and ends inside the window and the residue term is small. The transfer bench now lets
 the controller's first frame pass as start-up and measures the five frames after it.
+
+Phase generator's edges in the channel transients
+-------------------------------------------------
+
+The first phase generator had 96 transistors: a four-inverter delay line with two buffers, a
+master-slave FIRE flip-flop, and cross-coupled NOR pairs whose outputs and feedback each passed
+through two or three inverters. A 2.2 us channel deck at 1 uA (five reset cycles, then FIRE_EN
+high, the transfer bench's integration settings) took 286 accepted time points a cycle at tt and
+279 at ss_cold, in 69 and 63 s of analysis. About 80 of those points are the 0.5 ns step
+limit's own floor, and most of the rest fall within 6 ns of each clock edge. CLKD also came only
+1.91 ns after CLK at ff_hot (packet_timing), 0.41 ns after the decision limit where 0.5 ns is
+needed.
+
+The generator was redesigned with 48 transistors, so that each phase line is driven by the
+gate that decides it. The delay line is one slow inverter (an nfet of 0.42/7 um into 9 fF of
+MIM) and one restoring inverter. FIRE is held by a latch that is open while CLKD is low, with
+DEC and FIRE_EN in its clocked NAND, instead of a flip-flop. DEC changes only after a rising
+edge of CLK and CLKD stays high through phase 2, so FIRE cannot change during a packet, and the
+latch's state is settled before CLKD rises instead of being resolved on that edge. PH2B is a
+NAND of CLKD, FIRE and PH1B, and PH1 a NOR of CLKD and PH2. The bottom plate's pair follows
+the top pair: PH1L is driven from a NAND of PH2B and PH2LB, and PH2L from a NOR of PH1 and a
+delayed PH1LB. The long devices of these gates set the non-overlaps. The PH1L and PH1LB drivers
+and their 9 fF ramp loads are unchanged.
+
+The first cut (slow-stage nfet 0.42/8 um, pfet 0.42/4 um, feedback devices 0.3 to 0.5 um long)
+held CLKD high 9.2 ns after CLK fell and gave 0.22 to 0.53 ns of non-overlap at tt. With longer
+feedback devices the second cut gave 0.60 to 0.73 ns at ff_hot and CLKD 2.16 ns after CLK
+there, but at ss_cold the bottom plate's return started 1.6 ns later in phase 1 than before,
+and packet_history rose to 0.099 fC (vgcopy_error 1.79 mV), because the slow stage's 0.6 um
+pull-up held CLKD high 3.1 ns after CLK fell. The final design shortens that pull-up to
+0.3 um, the NOR devices of PH1 to 0.55 um, and widens PH2L's pull-down.
+
+====================================== ============= ============= ====================
+Figure (bench)                         Before        After         Corner
+====================================== ============= ============= ====================
+CLKD after CLK (packet_timing, ns)     2.51, 3.67,   2.79, 3.86,   tt, ss_cold, ff_hot
+                                       1.91          2.12
+non-overlap 1 to 2 (packet_timing, ns) 0.61          0.62          ff_hot
+non-overlap 2 to 1 (packet_timing, ns) 0.63          0.59          ff_hot
+lowest non-overlap over the nine       0.62          0.62          crossings
+crossings (packet_timing, ns)
+vgcopy_error (packet_charge, mV)       1.48          1.55          ss_cold
+packet_history (packet_charge, fC)     0.068         0.070         ss_cold
+packet_history (packet_charge, fC)     0.071         0.093         sf_cold_low
+time points a cycle (channel deck)     286, 279      241, 238      tt, ss_cold
+analysis time (channel deck, s)        69, 63        33, 36        tt, ss_cold
+====================================== ============= ============= ====================
+
+The packet at VG after a surge moved against the packet at rest: it reads 0.12 fC less at tt,
+0.26 at ss_cold and 0.24 at ff_hot (packet_charge), where it read 0.07 fC more, 0.05 less and
+0.11 more before, and the charge injection into VG grew from -0.04 to -0.07 fC at tt. Faster
+PH2B and PH1B edges did not bring it back, so the cause is not yet located, and the surge rows
+must be run again on this design. packet_timing's fire_delay_ns now reads 201.5 ns, because the
+latch is open at the operating point and FIRE starts high, so the bench's second rising edge of
+FIRE is that of cycle 9. The bench's nodeset on the flip-flop's S1 node is ignored. Neither is a
+row.
