@@ -1,10 +1,14 @@
-* stepic channel transients: integration method, tolerance and breakpoints around CLKD
+* stepic channel transients: integration method, tolerance, solver and breakpoints around CLKD
 
 * gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
 * across the internal CLKD edge flipped the FIRE latch at the cold corners. With the default
 * reltol of 1e-3, D at 1 uA moved by up to 0.07 packets between step limits; 3e-4 holds it
 * within 0.0024 packets when the limit is halved
 .options method=gear reltol=3e-4
+
+* KLU is for transients alone and breaks .noise, so no noise deck may include this file. Device
+* bypass is left off because it moved D by 0.07 packets at 100 nA
+.options klu
 
 * ngspice takes breakpoints only at source edges, and CLKD is internal: these sources, on nets
 * of their own, add breakpoints from 1.5 to 5 ns after every CLK edge, so no long step spans the

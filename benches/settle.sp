@@ -16,8 +16,8 @@ idetector 0 det_src 1u
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
-* gear as in the transfer bench, and a 20 ps step for the settling edge itself
-.options method=gear
+* gear and KLU as in the transfer bench, and a 20 ps step for the settling edge itself
+.options method=gear klu
 
 .control
 set num_threads=1

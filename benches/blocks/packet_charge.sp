@@ -40,8 +40,10 @@ rclamp_gate clamp_bias clamp_gate 1k
 iclamp_load clamp_source 0 1.1u
 cclamp_load clamp_source 0 200f
 
-.nodeset v(xphases.s1)=0
 .save i(vvg) v(fire) v(vcopy) v(vg) v(ph1) v(vdd) v(rp) v(clamp_source)
+
+* sparse solver, transient only
+.options klu
 
 .control
 set num_threads=1

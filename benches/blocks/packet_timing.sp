@@ -28,7 +28,6 @@ vdec dc0 0 pwl(0 {vdd} 61.3n {vdd} 61.5n 0 181.3n 0 181.5n {vdd} 341.3n {vdd} 34
 + 381.3n 0 381.5n {vdd})
 rdec dc0 dec 1k
 
-.nodeset v(xphases.s1)=0
 .save v(clk) v(fire) v(vdd) i(vsup) v(xphases.clkd) v(ph1) v(ph2) v(ph2b)
 + v(ph1l) v(ph1lb) v(ph2l)
 
@@ -54,7 +53,7 @@ echo "fire_errors = $&errors"
 * clock delay and fire flag, cycle 4 (no fire before it)
 meas tran clkd_delay trig v(clk) val=$&half rise=5 targ v(xphases.clkd) val=$&half rise=5
 meas tran clkd_fall_delay trig v(clk) val=$&half fall=5 targ v(xphases.clkd) val=$&half fall=5
-meas tran fire_delay trig v(clk) val=$&half rise=5 targ v(fire) val=$&half rise=2
+meas tran fire_delay trig v(clk) val=$&half rise=5 targ v(fire) val=$&half rise=1 td=180n
 let clkd_delay_ns = clkd_delay * 1e9
 let clkd_fall_delay_ns = clkd_fall_delay * 1e9
 let fire_delay_ns = fire_delay * 1e9
