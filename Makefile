@@ -57,7 +57,7 @@ plots: layout
 # the main job: one transfer run at tt, nominal devices
 sim: netlists layout controller
 	@echo "sim: the transfer bench once at tt (21 us of channel transient, five frames from 10 nA to 1 uA)."
-	@echo "sim: it takes about SIM_MINUTES minutes of one core."
+	@echo "sim: it takes about 4 minutes of one core."
 	signoff sim signoff/stepic.toml transfer --corner tt --samples 0
 
 # every block bench at every crossing corner, outside CI; the logs are the record

@@ -1,10 +1,10 @@
 * stepic channel transients: integration method, tolerance, solver and breakpoints around CLKD
 
 * gear with a 0.5 ns step limit and breakpoints around CLKD: without them, steps of 0.5 to 1 ns
-* across the internal CLKD edge flipped the FIRE latch at the cold corners. With the default
-* reltol of 1e-3, D at 1 uA moved by up to 0.07 packets between step limits; 3e-4 holds it
-* within 0.0024 packets when the limit is halved
-.options method=gear reltol=3e-4
+* across the internal CLKD edge flipped the FIRE latch at the cold corners. The tolerance sets
+* D's error: with the latched phase generator, reltol 3e-4 let D move by 0.013 packets between
+* step limits at tt, and 1e-4 holds it within 0.005
+.options method=gear reltol=1e-4
 
 * KLU is for transients alone and breaks .noise, so no noise deck may include this file. Device
 * bypass is left off because it moved D by 0.07 packets at 100 nA

@@ -123,7 +123,7 @@ plate at the end of phase 1, is outside ``.noise`` at RES. The bench reads the c
 density at VCOPY in a second ``.noise`` run and takes its integral from 100 Hz to 10 GHz as the
 sampled variance, once for each of the 0.8 packets of a frame at 10 nA, and adds kT/C of the
 copy's 200 fF hold capacitor, which the open hold switch keeps out of ``.noise``. It is printed
-as ``noise_copy_sampled_e`` and added only to ``noise_with_copy_e``.
+as ``noise_copy_sampled_e`` and is part of ``noise_e``, the row's figure.
 
 The amplifier's thermal noise at the output does not depend on its transconductance. With the
 loop bandwidth set by gm and the load, it comes to about 4kT x gamma x (1 + r) x C_VG x Cfb /
@@ -438,15 +438,24 @@ rules) and an LVS match (Magic and netgen), and its capacitance-only extraction 
 wiring capacitance. The same configuration runs the packet_charge bench with the extracted packet
 and with the phase generator, the VG copy, the follower and the clamp as schematics.
 
-The extracted packet misses the 49 to 51 fC of packet_trim at tt (52.6 fC). Magic's extraction
-with the PDK's rules puts 2.59 fF from TOP to BOT in parallel with the MIM device, because it
-counts the metal4 contact plate over the bottom plate's metal3 as wiring overlap (84 aF/um2 over
-the plate, plus fringe). The capm between them is TOP itself, and the MIM model's area and
-perimeter terms already hold that capacitance, so it is counted twice and adds 2.6 fC to the
-packet. A lone 4.85 um plate extracted by Magic in the same way gives 2.47 fF, and an 8 um plate
-6.23 fF. The plate bench of the packet's configuration (stepic/plate.py) drops exactly the
-capacitors between the MIM's own two terminals from the extracted netlist and runs the same
-packet_charge deck. Its row, packet_trim_plate, reads 50.0 fC at tt.
+On Magic's netlist the packet misses the 49 to 51 fC of packet_trim at tt (52.6 fC). Magic's
+extraction with the PDK's rules puts 2.59 fF from TOP to BOT in parallel with the MIM device,
+because it counts the metal4 contact plate over the bottom plate's metal3 as wiring overlap
+(84 aF/um2 over the plate, plus fringe). The capm between them is TOP itself, and the MIM
+model's area and perimeter terms already hold that capacitance, so it is counted twice and adds
+2.6 fC to the packet. A lone 4.85 um plate extracted by Magic in the same way gives 2.47 fF, and
+an 8 um plate 6.23 fF.
+
+Every configuration that simulates the channel therefore runs the packet through a netlist
+derived from Magic's. ``make layout`` extracts each drawn cell that holds a MIM with
+``signoff extract`` and runs ``python3 -m stepic.mim`` on the result, which drops exactly the
+capacitors whose two nodes are a cap_mim_m3_1's two nodes in the same subcircuit, prints each
+one, and writes build/mim/CELL.spice. signoff's ``extracted`` key points the packet at it in the
+main and crossed configurations, and signoff checks that it still matches the schematic and
+holds at least half of Magic's capacitance (18.3 of 20.9 fF). Magic lumps all coupling between
+two nets into one capacitor, so about 0.12 fF of real wiring between TOP and BOT goes with the
+2.47 fF of the plate. The packet's own configuration keeps Magic's netlist and prints its raw
+figure.
 
 Residue follower (stepic_buffer)
 --------------------------------
@@ -540,37 +549,42 @@ sf_cold_low.
 Integration of the channel benches
 ----------------------------------
 
-The channel transients (transfer and surge) use the gear method with a 0.5 ns step limit and a
-relative tolerance (reltol) of 3e-4, and the settle bench a 20 ps step. ngspice takes
-breakpoints only at the edges of sources, and CLKD is made inside stepic_phases, so three pulse
-sources on nets of their own add breakpoints from 1.5 to 5 ns after every CLK edge. Without them,
-a step of 0.5 to 1 ns across the CLKD edge let the solver settle the FIRE latch in the wrong
-state in a few cycles at the cold corners (11 cycles at ss_cold with a 1 ns limit, one at
-sf_cold_low with 0.5 ns), so FIRE rose while DEC stayed low. Each channel bench counts those
-cycles (rows fire_dec_transfer, fire_dec_settle and fire_dec_surge).
+The channel transients (transfer, controller, surge and the agreement's channel) include
+benches/channel_integration.spice: the gear method with a 0.5 ns step limit, a relative
+tolerance (reltol) of 1e-4 and the KLU solver. The settle bench uses gear, KLU and a 20 ps step.
+ngspice takes breakpoints only at the edges of sources, and CLKD is made inside stepic_phases,
+so three pulse sources on nets of their own add breakpoints from 1.5 to 5 ns after every CLK
+edge. Without them, a step of 0.5 to 1 ns across the CLKD edge let the solver settle the first
+phase generator's FIRE flip-flop in the wrong state in a few cycles at the cold corners (11 cycles
+at ss_cold with a 1 ns limit, one at sf_cold_low with 0.5 ns), so FIRE rose while DEC stayed
+low. Each channel bench counts those cycles (rows fire_dec_transfer, fire_dec_controller,
+fire_dec_settle and fire_dec_surge).
 
 The step limit was checked by halving it on the transfer bench, with the breakpoints in place:
-``signoff sim signoff/stepic.toml transfer --corner ss_cold,tt,ff_hot --samples 0 --at
-step_limit=0.5n,0.25n``, on the extracted core with the final VG copy. D is in packets for the
-frames at 10, 100, 500, 750 and 1000 nA.
+``signoff sim signoff/stepic.toml transfer --corner tt,ss_cold,ff_hot --samples 0 --at
+step_limit=0.5n,0.25n`` and the same at the crossing sf_cold_low
+(``signoff/stepic_crossed.toml``), on the extracted core with the packet's MIM counted once and
+the 48-device phase generator. D is in packets for the frames at 10, 100, 500, 750 and 1000 nA.
 
-======== ========== ======= ======= ======== ======== ======== ===================
-Corner   Step limit 10 nA   100 nA  500 nA   750 nA   1000 nA  Largest change
-======== ========== ======= ======= ======== ======== ======== ===================
-tt       0.5 ns     0.79997 7.58784 38.04311 57.11792 76.15327
-tt       0.25 ns    0.79998 7.58784 38.04137 57.11555 76.15359 0.0024
-ss_cold  0.5 ns     0.70565 6.59671 33.09552 49.71371 66.20453
-ss_cold  0.25 ns    0.70565 6.59637 33.09595 49.71521 66.20607 0.0015
-ff_hot   0.5 ns     0.87812 8.83967 44.05793 66.15759 88.21919
-ff_hot   0.25 ns    0.87820 8.83958 44.05854 66.15727 88.21956 0.0006
-======== ========== ======= ======= ======== ======== ======== ===================
+=========== ========== ======= ======= ======== ======== ======== ===============
+Corner      Step limit 10 nA   100 nA  500 nA   750 nA   1000 nA  Largest change
+=========== ========== ======= ======= ======== ======== ======== ===============
+tt          0.5 ns     0.79976 8.0204  40.107   60.213   80.288
+tt          0.25 ns    0.79977 8.0209  40.108   60.213   80.285   0.003
+ss_cold     0.5 ns     0.70539 6.9191  34.615   51.995   69.263
+ss_cold     0.25 ns    0.70539 6.9189  34.614   51.994   69.261   0.002
+ff_hot      0.5 ns     0.94199 9.3795  46.963   70.506   94.046
+ff_hot      0.25 ns    0.94200 9.3792  46.964   70.506   94.047   0.001
+sf_cold_low 0.5 ns     0.80190 8.0125  40.062   60.131   80.165
+sf_cold_low 0.25 ns    0.80190 8.0127  40.064   60.132   80.166   0.002
+=========== ========== ======= ======= ======== ======== ======== ===============
 
-Halving the limit moves D by at most 0.0024 packets, against 0.005. With ngspice's default
-reltol of 1e-3 the same halving had moved D by 0.017 packets at ss_cold, and a one-frame deck at
-1 uA and ff_hot showed that the tolerance, not the step limit, set that error (Design failures,
-Channel transients not converged in the solver's tolerance). Without the breakpoints, and with
-a 1 ns limit, the bench at tt gave D within 0.012 packets of the 0.5 ns run, but at ss_cold it
-fired 11 packets with DEC low.
+Halving the limit moves D by at most 0.003 packets, against 0.005, and FIRE never disagrees
+with DEC. With reltol 3e-4 the same halving had moved D by 0.009 packets at tt, and by 0.013
+from 0.25 to 0.125 ns (Design failures, Channel transients not converged with the latched
+phase generator). With ngspice's default reltol of 1e-3 and the first phase generator it had
+moved D by 0.017 packets at ss_cold (Design failures, Channel transients not converged in the
+solver's tolerance).
 
 Channel model
 -------------

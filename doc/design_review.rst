@@ -32,8 +32,9 @@ Findings
      - breaks the function
      - The FIRE latch takes DEC and FIRE_EN together.
      - row packet_fire_enable (packet_charge bench with FIRE_EN low); row controller_count
-       (transfer bench with the controller co-simulated, every corner: FIRE_EN is low through
-       the reset and the controller's count matches the FIRE samples of every frame)
+       (controller bench, the controller co-simulated in the channel at every corner: FIRE_EN
+       is low through the reset and the controller's count matches the FIRE samples of every
+       frame)
    * - R3
      - Controller outputs reached RST and FIRE_EN through single inverters, so RST stayed
        high, FIRE_EN low, and every frame read 100.
@@ -73,7 +74,7 @@ Findings
      - misses the CI aim
      - One transient per bench after one start-up, the step cap only in the settle bench,
        faults aimed at short benches.
-     - CPU times stated in the README (transfer, 24.45 us with the controller cosimulated)
+     - the CPU table of every bench in the README, from a CI run (see Verification cost)
    * - R9
      - The sampled noise was about 600 electrons a frame with 60 fF at OUT, and .noise reads
        low or nan with a fully-on nfet_g5v0d10v5.
@@ -173,7 +174,7 @@ and a current ramp. The findings and what covers them now:
      - breaks inl with the controller
      - int_reset and fire_en change on the falling edge; bridge delays near the PDK's
        clock-to-output delay. The rule is written into the frame controller description.
-     - logic bench (the edge of every change of int_reset and fire_en); transfer bench with
+     - logic bench (the edge of every change of int_reset and fire_en); controller bench with
        the controller co-simulated at every corner, bridges 0.36 ns in all
    * - R17
      - A VG copy allowed 5 mV off leaves 0.25 fC between packets after fired and quiet cycles.
@@ -186,3 +187,55 @@ and a current ramp. The findings and what covers them now:
      - rows vgcopy_error (at most 2 mV) and packet_history (at most 0.1 fC) in the
        packet_charge bench, at VG at rest and at its level after a surge, every corner and
        crossing
+
+Findings on the signed-off channel
+----------------------------------
+
+The channel that met every binding row was read again as netlists and waveforms from a clean
+CI run, with its verification cost, and run on cases that no bench used. These findings are
+fixed, and the rest of that review's findings are taken with the circuit repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Every channel bench simulated the 2.59 fF that Magic puts between the packet's plates,
+       which the MIM model already holds. At ff_hot the channel ran 45.3 fC packets where the
+       plate gives 42.8 fC, so 1 uA used 88 cycles of 100 instead of about 93, and the margin
+       of packet_least and the surge recovery read optimistic.
+     - figures optimistic at ff_hot
+     - stepic/mim.py derives each drawn MIM cell's netlist from Magic's, dropping exactly the
+       capacitors in parallel with each cap_mim_m3_1, and signoff's ``extracted`` key points
+       the packet at it in the main and crossed configurations. The packet's own configuration
+       keeps Magic's raw netlist and its ``tool:`` row.
+     - every channel and block bench on the derived netlist; tests/test_mim.py (known plates
+       and parallel capacitors, several MIMs in either order, garbled and plate-less netlists)
+   * - R23
+     - CI took 326 CPU-minutes, about three hours on a 2-core machine, and the transfer bench
+       half of it at about 425 time points a clock cycle with the controller cosimulated.
+     - a 2-core machine could not land work
+     - The controller is cosimulated in a bench of its own, the transfer bench starts from
+       sources after 25 cycles, the channel transients use KLU, and the phase generator has 48
+       devices in place of 96. A budget of 2.5 CPU-hours for the whole run, with the
+       step-halving check kept and no row's definition changed.
+     - the CPU table of every bench run printed by CI and given in the README; the step-halving
+       record in the Channel blocks reference
+   * - R24
+     - The loop's phase margin was taken with OUT at 0.80 V only, while OUT moves over 0.56 to
+       1.11 V.
+     - untested range
+     - The loop bench sets OUT at 0.56, 0.80 and 1.11 V in turn, and phase_margin_deg is the
+       worst of the three.
+     - row phase_margin at every corner and temperature
+   * - R27
+     - The noise row left out the VG copy's noise sampled onto the plate and the hold's kT/C,
+       while the datasheet said they were in it.
+     - figure misread
+     - noise_e includes every term that the bench estimates.
+     - row noise (stretch)

@@ -135,8 +135,11 @@ signoff run of the packet's own configuration), where the schematic gives 50.10.
 rules adds 2.59 fF from TOP to BOT, counting the metal4 contact plate over the bottom plate's
 metal3 as wiring although the capm plate between them is TOP and the MIM model already holds
 that capacitance. The same decks with that one capacitor removed give 50.11 fC at tt and
-42.85 fC at ff_hot. The layout is unchanged, and packet_trim stays missed in the packet's own
-configuration until the extraction leaves the MIM's own capacitance out.
+42.85 fC at ff_hot. The layout is unchanged. Fix: every configuration that simulates the channel now runs the
+packet through a netlist that stepic/mim.py derives from Magic's at build time, dropping
+exactly the capacitors in parallel with each cap_mim_m3_1, and packet_trim there reads 49.97 fC
+at tt. The packet's own configuration keeps Magic's netlist, so its packet_trim stays missed
+there while Magic counts that capacitance.
 
 Pair rows beyond the latch-up tap distance
 ------------------------------------------
@@ -393,3 +396,51 @@ must be run again on this design. packet_timing's fire_delay_ns now reads 201.5 
 latch is open at the operating point and FIRE starts high, so the bench's second rising edge of
 FIRE is that of cycle 9. The bench's nodeset on the flip-flop's S1 node is ignored. Neither is a
 row.
+
+Verification cost over its budget
+---------------------------------
+
+The whole of ``.ci/run`` took 326 CPU-minutes of user time, about three hours on a 2-core
+machine, against a budget of 2.5 CPU-hours. The transfer bench took half of it, at 984 CPU-s a
+run and 425 accepted time points a clock cycle with the controller cosimulated (figures at tt,
+Verification cost).
+
+The first attempt moved the cosimulated controller into a bench of its own (controller, two
+frames after its reset) and let the transfer bench start from sources after 25 cycles, as the
+other channel benches do, so its record fell from 24.45 to 21.02 us. The transfer bench then took
+543 CPU-s at tt and 257 points a cycle, with D within 0.001 packets of the earlier frames at the
+same currents. KLU was switched on for the channel transients and the packet deck. It gave the
+same figures and took the packet deck from 122 to 94 CPU-s, but on the channel transients it cut
+the solver's iterations by only 2 to 3.5 %, because most of their time is spent loading the
+devices.
+
+The second attempt redrew the phase generator with 48 devices in place of 96 (Phase generator's
+edges in the channel transients). With KLU the transfer bench took 227 CPU-s at tt and 224
+points a cycle, the surge bench 109 and 126 CPU-s at ss_cold, and the settle bench 85 CPU-s a
+run at tt. Judging fire_dec_settle at the three temperatures of vg_settle removed one
+duplicate settle run at every corner.
+
+The third attempt was aimed at the guard breakpoints. Two sources with 0.9 ns edges, which put a
+breakpoint every 0.45 ns from 1.5 to 4.65 ns after each CLK edge, cut the iterations by 5 to 8 %
+on the first phase generator, but at sf_cold_low one packet moved from the 500 nA frame of the
+agreement deck to the 100 nA frame against the old spacing. Removing the guards with the latched
+phase generator cut the points a cycle at tt from 224 to 177, but D at 1 uA moved by 0.010 packets
+against the guarded run, and the CPU did not fall measurably (237 against 227 CPU-s at tt, with
+other runs sharing the cores). On the first phase generator the same removal had cut the points
+by 15 % and raised the rejected steps by 12 %. The three guard sources stay.
+
+Channel transients not converged with the latched phase generator
+-----------------------------------------------------------------
+
+With the 48-device phase generator, KLU and reltol 3e-4, halving the transfer bench's step
+limit moved D by 0.009 packets at 1 uA and 0.008 at 500 nA at tt, and by 0.013 between 0.25 and
+0.125 ns, against 0.005. The FIRE pattern was the same but for one packet moved by a cycle in two
+places, and RES drifted apart steadily within each frame, by 1.7 mV over the 500 nA frame, so
+each packet's charge carried an integration error of about 0.01 fC. Its sign changed with the
+current, and a smaller step limit alone did not remove it. Its cause was not located further.
+With the same tolerance the first generator had moved D by at most 0.0024 packets, and the new
+one drives its phase lines from the NAND and NOR gates that decide them, with slower edges than
+the first generator's inverter chains. With reltol 1e-4 the same halving moved D by
+at most 0.003 packets at tt, and D at 0.5 ns agreed with the 0.125 ns run at reltol 3e-4 within
+0.003 packets. Every channel transient now uses reltol 1e-4, which costs about 1.2 times the CPU
+of 3e-4 (312 against 258 CPU-s for the transfer bench at tt).

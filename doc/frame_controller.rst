@@ -217,20 +217,24 @@ run time                                  2.3 minutes (flow steps 79 s)
 In the channel
 --------------
 
-The transfer bench runs the controller inside the transistor channel at every corner. The
-RTL is compiled by Icarus (``make controller``, build/cosim/stepic_frame.vvp) and simulated by
-ngspice's d_cosim. CLK, FIRE and rst_n reach it through an adc_bridge with 10 ps of delay, the
-cosimulation adds 0.3 ns and its outputs leave through a dac_bridge with 100 ps edges, about
-0.36 ns in all, near the PDK's dfrtp_1 clock-to-output delay. int_reset and fire_en drive RST
-and FIRE_EN through sky130_fd_sc_hd__buf_2 from the PDK's cell netlists, on a supply of their
-own that the power figure leaves out. rst_n rises 20 ns before the second falling edge of
-CLK, so the first frame starts at edge 10. That frame holds the start-up packets, and the five
-measured frames follow it from edge 110, where the detector current steps.
+The controller bench (benches/controller.sp) runs the controller inside the transistor channel
+at every corner. The RTL is compiled by Icarus (``make controller``,
+build/cosim/stepic_frame.vvp) and simulated by ngspice's d_cosim. CLK, FIRE and rst_n reach it
+through an adc_bridge with 10 ps of delay, the cosimulation adds 0.3 ns and its outputs leave
+through a dac_bridge with 100 ps edges, about 0.36 ns in all, near the PDK's dfrtp_1
+clock-to-output delay. int_reset and fire_en drive RST and FIRE_EN through
+sky130_fd_sc_hd__buf_2 from the PDK's cell netlists, on a supply of their own. rst_n rises 20 ns
+before the second falling edge of CLK, so the first frame starts at edge 10. That frame holds
+the start-up packets at 10 nA, and the second frame, from edge 110, runs at 1 uA, where a packet
+is fired in most cycles.
 
-The post takes the frame boundaries from the frame strobe, checks that they are 100 cycles
-apart and that the second frame starts at edge 110, and reads count in the cycle after each
-boundary. The row controller_count holds the number of frames whose count differs from the
-FIRE samples on the falling edges of that frame.
+The post takes the frame boundaries from the frame strobe, checks that they are 100 cycles apart
+and that the first frame starts at edge 10, and reads count in the cycle after each boundary.
+The row controller_count holds the number of frames whose count differs from the FIRE samples
+on the falling edges of that frame, and fire_dec_controller the cycles after FIRE_EN rises in
+which FIRE disagrees with DEC. The post also prints the FIRE samples before FIRE_EN rises
+(``fires_before_enable``). The transfer bench drives RST and FIRE_EN from sources and measures
+five frames after 25 start-up cycles, as the settle, surge and agreement benches do.
 
 Each event of the cosimulation costs the analog solver extra time points. A 2 us piece of the
 transfer deck took 18,700 accepted time points with the controller cosimulated and 11,800 with

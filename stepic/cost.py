@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cputime import parse_times
+from .readme import BlockError, replace_block
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CPU_LINE = re.compile(rf"^cpu_s\s*=\s*({NUMBER})\s*$", re.M)
@@ -131,13 +132,6 @@ def markdown_table(rows, total, user, run):
     return "\n".join(out + ["", README_END])
 
 
-def replace_block(text, block):
-    pattern = re.compile(re.escape(README_START) + r".*?" + re.escape(README_END), re.S)
-    if not pattern.search(text):
-        raise CostError("the README has no cost block to replace")
-    return pattern.sub(lambda _: block, text)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stepic.cost")
     parser.add_argument("folders", nargs="+", help="signoff run folders (build/signoff/NAME)")
@@ -153,9 +147,9 @@ def main(argv=None):
         print(text_table(rows, total, user))
         if options.readme:
             readme = Path(options.readme)
-            readme.write_text(replace_block(readme.read_text(),
+            readme.write_text(replace_block(readme.read_text(), README_START, README_END,
                                             markdown_table(rows, total, user, options.run)))
-    except (CostError, OSError, ValueError) as error:
+    except (CostError, BlockError, OSError, ValueError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
     return 0

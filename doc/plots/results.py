@@ -8,12 +8,14 @@ with no value in the run is printed as not measured."""
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from stepic.readme import BlockError, replace_block  # noqa: E402
 CONFIG = ROOT / "signoff/stepic.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DATASHEET_TABLE = ROOT / "doc/results.rst"
@@ -25,6 +27,7 @@ README_END = "<!-- end of results -->"
 # their own block, drawn and extracted or schematic
 SOURCES = {
     "transfer": "extracted core",
+    "controller": "extracted core and RTL",
     "settle": "extracted core",
     "loop": "extracted core",
     "surge": "extracted core",
@@ -33,9 +36,9 @@ SOURCES = {
     "agreement": "model and extracted core",
     "logic": "RTL and gate netlist",
     "flow": "routed controller",
-    "packet_charge": "extracted packet, schematic phases and copy",
-    "packet_timing": "extracted packet, schematic phases and copy",
-    "vgcopy": "schematic copy, extracted packet",
+    "packet_charge": "extracted packet, MIM counted once, schematic phases and copy",
+    "packet_timing": "extracted packet, MIM counted once, schematic phases and copy",
+    "vgcopy": "schematic copy, extracted packet, MIM counted once",
     "clamp": "extracted clamp",
     "ota_loop": "extracted amplifier",
     "ota_swing": "extracted amplifier",
@@ -161,13 +164,6 @@ def markdown_table(lines, run):
     return "\n".join(out)
 
 
-def replace_block(text, block):
-    pattern = re.compile(re.escape(README_START) + r".*?" + re.escape(README_END), re.S)
-    if not pattern.search(text):
-        raise ResultsError("README.md has no results block to replace")
-    return pattern.sub(lambda _: block, text)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
@@ -177,8 +173,9 @@ def main(argv=None):
     try:
         lines = table_rows(configuration(), read_values(options.values))
         DATASHEET_TABLE.write_text(rst_table(lines, options.run))
-        README.write_text(replace_block(README.read_text(), markdown_table(lines, options.run)))
-    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+        README.write_text(replace_block(README.read_text(), README_START, README_END,
+                                        markdown_table(lines, options.run)))
+    except (ResultsError, BlockError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     print(f"wrote {DATASHEET_TABLE.relative_to(ROOT)} and the table in README.md")

@@ -42,8 +42,9 @@ datasheet (doc/datasheet.rst) describes the channel as a user sees it.
 ## Results
 
 The clamp, the amplifier and the packet capacitor with its switches are drawn in Magic, and
-every channel bench simulates their extracted netlists (capacitance only); the other blocks
-are schematics with estimated wire loads. That mix is called the extracted core below. The
+every channel bench simulates their extracted netlists (capacitance only, the packet's MIM
+counted once); the other blocks are schematics with estimated wire loads. That mix is called
+the extracted core below. The
 model rows come from the real-number model with its parameters measured on the extracted core,
 and the logic rows from the frame controller's RTL, its gate netlist and its routed layout. The
 table is written by `python3 doc/plots/results.py` from the `spec/values.csv` of one CI run of
@@ -103,12 +104,17 @@ the surge to the end of the record, against the charge delivered into DET, at 10
 At ss_cold most of what is left is surge charge that the clamp passes to its body as
 impact-ionisation current (about 29 fC of 1.1 pC), described in the design failures.
 The noise figure is an estimate from `.noise`, shaped by the frame's two-sample difference,
-plus 2kT x 50 fF for each packet of the frame. The bench replaces the clamp's term with 4kT/Ron
-from its operating point, because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully
-on. packet_trim reads 52.6 fC on the extracted packet because Magic counts the MIM's own
-capacitance a second time as wiring. The packet's own configuration runs the same deck with
-that one capacitor dropped (row packet_trim_plate, 50.0 fC at tt), and both packet_trim rows
-are open in the pending list with a reason that starts with `tool:`.
+plus 2kT x 50 fF for each packet of the frame and the VG copy's noise sampled onto the plate
+with the hold capacitor's kT/C. The bench replaces the clamp's term with 4kT/Ron from its
+operating point, because the PDK's nfet_g5v0d10v5 thermal noise is wrong when fully on.
+
+Magic's extraction with the PDK's rules counts a MIM's own capacitance a second time, as
+wiring between its plates (2.59 fF beside the packet's plate). Every configuration that
+simulates the channel therefore runs the drawn packet through a netlist derived at build time
+by stepic/mim.py, which drops exactly the capacitors in parallel with each cap_mim_m3_1 and
+prints what it dropped. The packet's own configuration keeps Magic's raw netlist and its
+figure, 52.6 fC at tt, and its packet_trim row stays open in the pending list with a reason
+that starts with `tool:`.
 
 The project's own configuration adds rows for the block budgets that the design review relies
 on: FIRE against DEC in every cycle of every channel bench, FIRE against the charge moved, FIRE
@@ -139,22 +145,24 @@ CI prints the list.
 
 ## Running it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Icarus Verilog, GNU
-make, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off
-tool. The frame controller also needs Icarus Verilog, Yosys, and OpenROAD-flow-scripts under
-`$FLOW_HOME` with OpenROAD, OpenSTA and KLayout. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is
-signed off.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Netgen,
+KLayout, Icarus Verilog, GNU make, Python 3 with the packages in requirements.txt, and
+`signoff`, the project's sign-off tool. The frame controller also needs Yosys (with
+yosys-config) and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA. `.ci/run`
+checks for every one of them before it starts. The last line that `signoff run` prints is its
+verdict, and only `SIGNOFF PASS` is signed off.
 
     python3 -m pip install -r requirements.txt && make sim    # main job: transfer bench at tt
     make test                                                  # pytest, then signoff run
 
-`make sim` builds the netlists and the layouts and prints D for each frame with the transfer
-figures. `make test` runs the measurement tests and then `signoff run` on every configuration
+`make sim` builds the netlists and the layouts, then runs the transfer bench once at tt (one
+channel transient of 21 us, about 4 minutes of one core) and prints D for each frame
+with the transfer figures. `make test` runs the measurement tests and then `signoff run` on every configuration
 in signoff/: the main configuration on all cores, with its log printed when it ends, and the
 block and crossed configurations one after another on two more cores beside it. CI runs
 `.ci/run`, which installs what is missing, calls `make test`, then draws the datasheet's curves
 (`make plots`) and writes the tables of results (doc/plots/results.py) from the run's own
-folders, and prints signoff/pending.
+folders, prints the CPU table of every bench run (stepic/cost.py) and prints signoff/pending.
 `make crossed` runs every block bench at the crossing corners, outside CI, and `make pictures`
 redraws the layout pictures. `make logic` runs the frame controller's testbench and reset test
 in Icarus, and `make flow` places and routes the controller in build/flow and prints its
@@ -169,14 +177,16 @@ The script recomputes the figures it marks (phase margin, settling time, INL, re
 and fails if they differ from the ones the benches printed, or if a file it needs is missing.
 `make plots PLOT_RUN="DIR ..."` draws from other runs, such as those of `signoff sim`.
 
-With the 0.5 ns step limit, reltol 3e-4, the breakpoints around CLKD and the controller
-cosimulated, one transfer run (24.45 us of channel transient) took 14 to 17 minutes of wall time
-at tt, ss_cold and ff_hot while three ran side by side on the eight cores (`signoff sim
-signoff/stepic.toml transfer --corner tt,ss_cold,ff_hot --samples 0 -j 3`). The cosimulation
-alone costs about 1.6 times the time points of the same deck. The whole of `.ci/run` on a clean
-clone of commit c96fba3 with an empty HOME took 1945 s (32.4 minutes) on the eight cores, the
-main configuration's spec check 1760 s of it, against a budget of 20 minutes for the main run.
-No run was timed on an idle machine.
+The channel transients use gear with reltol 3e-4, a 0.5 ns step limit, KLU and breakpoints
+around CLKD, and the settle bench a 20 ps step. Halving the step limit moves D by less than
+0.005 packets (Channel blocks reference, Integration of the channel benches). The frame
+controller runs in Icarus inside the channel in a bench of its own (controller), so the
+transfer bench drives RST and FIRE_EN from sources. CPU time is a figure of the project: every
+bench run prints its CPU seconds and time points, and CI prints the table below and the user
+time of the whole run (Verification cost, doc/cost.rst).
+
+<!-- cost: generated by stepic/cost.py -->
+<!-- end of cost -->
 
 ## Layout of the repository
 
@@ -185,13 +195,13 @@ No run was timed on an idle machine.
 | xschem/ | the eight leaf cells |
 | spice/stepic_channel.spice | the channel, connecting the leaves |
 | layout/ | Magic scripts of the drawn clamp, amplifier and packet cell |
-| benches/ | channel benches (transfer, settle, loop, surge, noise, agreement) and their pin fixture |
+| benches/ | channel benches (transfer, controller, settle, loop, surge, noise, agreement), their pin fixture and integration settings |
 | benches/blocks/ | block benches |
 | model/ | the real-number channel model and its frame testbench (Icarus) |
-| stepic/ | measurement code for the channel benches, the channel model's benches and the packet stand-in |
+| stepic/ | measurement code for the channel benches, the channel model's benches, the MIM netlist generator and the cost report |
 | rtl/ | the frame controller in SystemVerilog |
 | tb/ | the frame controller's testbench and reset test, run by tb/run.sh |
 | flow/ | the frame controller's OpenROAD flow script, settings and constraints |
 | tests/ | pytest tests, and planted faults under tests/faults |
 | signoff/ | the main configuration, one for each drawn block, the crossing corners, the locked limits and the pending list |
-| doc/ | block reference, frame controller, design review, design failures and layout pictures (doc/plots makes them) |
+| doc/ | block reference, frame controller, verification cost, design review, design failures and layout pictures (doc/plots makes them) |
