@@ -1,4 +1,4 @@
-* stepic controller in the channel: its reset and start-up frame at 10 nA, then a frame at 1 uA
+* stepic controller in the channel: its reset, then its first frame at 1 uA
 .include spice/stepic_channel.spice
 .include benches/channel_pins.spice
 
@@ -18,8 +18,8 @@ rclk clk_src clk_pin 50
 + delay=0.3n
 vlogic logic_vdd 0 {vdd}
 * rst_n rises before the falling edge of cycle 1, so int_reset falls at edge 8.5, fire_en rises
-* at 9.5 and the first frame starts at edge 10. That frame holds the start-up packets, and the
-* second starts at edge 110 (4410.1 ns)
+* at 9.5 and the first frame starts at edge 10. It holds the start-up packets and ends at edge
+* 110 (4410.1 ns), and its count is read in the cycle after
 vrst_n rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
 ato_logic [clk_pin rst_n fire_pin] [clk_d rst_n_d fire_d] to_logic
 acontroller [clk_d rst_n_d fire_d]
@@ -34,8 +34,8 @@ xbuffer_rst int_reset 0 0 logic_vdd logic_vdd rst_pin sky130_fd_sc_hd__buf_2
 xbuffer_fire_en fire_en 0 0 logic_vdd logic_vdd fire_en_pin sky130_fd_sc_hd__buf_2
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* detector, stepping at the second frame
-idetector 0 det_src pwl(0 10n 4410.0n 10n 4410.2n 1u)
+* detector at full scale, so that the count reaches the high bits
+idetector 0 det_src 1u
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
 
@@ -48,7 +48,7 @@ cdetector det_pin 0 200f
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) v(xdut.xcore.dec) i(vdetector) v(fire_en_pin) v(frame)
 + v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 1n 8.45u 0 $&step_limit
+tran 1n 4.45u 0 $&step_limit
 let time_points = length(time)
 let cycle_points = time_points * 40n / time[time_points - 1]
 echo "time_points = $&time_points"

@@ -74,24 +74,37 @@ Levers
 ------
 
 Each lever keeps every row's definition, corners, temperatures and samples, and no tolerance
-was loosened.
+was loosened. The attempts and their figures are recorded in the design failures (Verification
+cost over its budget).
 
 ========================================= ================================================
-Change                                    Effect at tt
+Change                                    Effect
 ========================================= ================================================
-controller cosimulated in a bench of its  transfer 984 to 543 CPU-s, 425 to 257 points a
-own (controller), transfer started by     cycle
+controller cosimulated in a bench of its  transfer 984 to 543 CPU-s at tt, 425 to 257
+own (controller), transfer started by     points a cycle
 sources after 25 cycles, record 24.45 to
 21.02 us
-KLU for every channel transient and the   packet_charge 122 to 94 CPU-s with the same
-packet deck                               figures; settle 155 to 85 with the phase
-                                          generator below
-phase generator redrawn with 48 devices   transfer 543 to 227 CPU-s with KLU, 257 to 224
-in place of 96 (one RC delay stage, a     points a cycle; surge at ss_cold 109 and 126
-latch that settles before CLKD rises)     CPU-s
-fire_dec_settle judged at the three       one settle run for each corner and temperature,
-temperatures of vg_settle                 9 in place of 12
+KLU for every channel transient, the      packet_charge 122 to 94 CPU-s at tt with the same
+settle bench and the packet deck          figures; 2 to 3.5 % fewer iterations on the
+                                          channel transients
+phase generator redrawn with 48 devices   transfer 543 to 227 CPU-s at tt, 257 to 224
+in place of 96 (one RC delay stage, a     points a cycle; settle 155 to 85 CPU-s a run
+latch that settles before CLKD rises)
+fire_dec_settle judged at the three       9 settle runs in place of 12
+temperatures of vg_settle
+reltol 3e-4 to 1e-4 in the channel        accuracy: D within 0.003 packets when the step
+transients                                limit is halved; transfer 258 to 312 CPU-s at tt
+controller bench cut from two frames to   controller 247 to about 160 CPU-s a run
+its first frame at 1 uA
 ========================================= ================================================
 
 KLU was tried on the comparator and timing decks as well, and left out there because they ran no
-faster.
+faster. The guard breakpoints were respaced and removed in trials, and stay as they were.
+
+After
+-----
+
+The README gives the table of every bench run from the last CI run, with the user time of the
+whole run. A bench's CPU in CI is higher than the same run on a quieter machine, because eight
+runs share the cores and their caches (the transfer bench at tt took 312 CPU-s beside three other
+runs and 360 in CI).

@@ -405,8 +405,8 @@ machine, against a budget of 2.5 CPU-hours. The transfer bench took half of it, 
 run and 425 accepted time points a clock cycle with the controller cosimulated (figures at tt,
 Verification cost).
 
-The first attempt moved the cosimulated controller into a bench of its own (controller, two
-frames after its reset) and let the transfer bench start from sources after 25 cycles, as the
+The first attempt moved the cosimulated controller into a bench of its own (controller, its
+reset and first frame) and let the transfer bench start from sources after 25 cycles, as the
 other channel benches do, so its record fell from 24.45 to 21.02 us. The transfer bench then took
 543 CPU-s at tt and 257 points a cycle, with D within 0.001 packets of the earlier frames at the
 same currents. KLU was switched on for the channel transients and the packet deck. It gave the

@@ -224,12 +224,13 @@ through an adc_bridge with 10 ps of delay, the cosimulation adds 0.3 ns and its 
 through a dac_bridge with 100 ps edges, about 0.36 ns in all, near the PDK's dfrtp_1
 clock-to-output delay. int_reset and fire_en drive RST and FIRE_EN through
 sky130_fd_sc_hd__buf_2 from the PDK's cell netlists, on a supply of their own. rst_n rises 20 ns
-before the second falling edge of CLK, so the first frame starts at edge 10. That frame holds
-the start-up packets at 10 nA, and the second frame, from edge 110, runs at 1 uA, where a packet
-is fired in most cycles.
+before the second falling edge of CLK, so the first frame starts at edge 10 and ends at edge
+110. The detector carries 1 uA, so the frame holds the start-up packets and then a packet in
+most cycles, and its count reaches the high bits.
 
-The post takes the frame boundaries from the frame strobe, checks that they are 100 cycles apart
-and that the first frame starts at edge 10, and reads count in the cycle after each boundary.
+The post takes the frame boundary from the frame strobe, checks that the frame started at
+edge 10, 100 cycles before it, and reads count in the cycle after the boundary. The restart of
+the count at each boundary is checked by the logic bench, on the RTL and on the gates.
 The row controller_count holds the number of frames whose count differs from the FIRE samples
 on the falling edges of that frame, and fire_dec_controller the cycles after FIRE_EN rises in
 which FIRE disagrees with DEC. The post also prints the FIRE samples before FIRE_EN rises

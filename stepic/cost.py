@@ -72,7 +72,9 @@ def collect(roots):
         root = Path(root)
         if not root.is_dir():
             raise CostError(f"no run folder {root}")
-        logs = sorted(path for name in LOGS for path in root.rglob(name))
+        # a bench run is spec/BENCH/WHERE; a fault's own log sits beside its copy's runs
+        logs = sorted(path for name in LOGS for path in root.rglob(name)
+                      if path.parents[2].name == "spec")
         found = [run_of(log.parent, log, root) for log in logs]
         if not found:
             raise CostError(f"{root} holds no bench run")

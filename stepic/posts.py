@@ -56,7 +56,7 @@ COUNT_BITS = 7
 
 # the controller frames from edge 10, after its 8 reset cycles and one with fire_en rising
 CONTROLLER_FIRST_EDGE = 10
-CONTROLLER_FRAMES = 2
+CONTROLLER_FRAMES = 1
 
 
 def measure_frames(record, time, current, edges):

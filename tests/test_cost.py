@@ -42,6 +42,14 @@ def test_runs_are_summed_by_bench(runs):
     assert rows["agreement"][2:] == (1, 180.25, 180.25, 85000, 261, 180.25)
 
 
+def test_fault_runs_are_their_own_configuration(runs):
+    (runs / "stepic" / "faults" / "plate").mkdir(parents=True)
+    (runs / "stepic" / "faults" / "plate" / "run.log").write_text("SIGNOFF run of a copy\n")
+    run_folder(runs / "stepic" / "faults" / "plate", "run", "model", "tt", "command.log", COMMAND_LOG)
+    configs = {run.config for run in cost.collect([runs / "stepic"])}
+    assert configs == {"stepic", "stepic (faults/plate/run)"}
+
+
 def test_a_run_without_its_cpu_fails(runs):
     run_folder(runs, "stepic", "loop", "tt", "run.log", "phase_margin_deg = 78\n")
     with pytest.raises(cost.CostError, match="no cpu_s"):

@@ -26,7 +26,7 @@ def transfer_raw(folder, **options):
 
 
 def controller_raw(folder, start_up_cycles=posts.CONTROLLER_FIRST_EDGE, **options):
-    waves, _ = channel_model.run([10e-9, 1e-6], start_up_cycles=start_up_cycles, **options)
+    waves, _ = channel_model.run([1e-6], start_up_cycles=start_up_cycles, **options)
     write_raw(folder / "controller.raw", waves)
 
 
@@ -75,10 +75,10 @@ def test_transfer_with_too_few_frames_fails(environment):
 
 
 def test_controller_count_mismatch_shows(environment):
-    controller_raw(environment, count_offsets={1: -1})
+    controller_raw(environment, count_offsets={0: -1})
     result = figures_of(posts.controller(environment, 1.8))
     assert result["count_mismatch"] == 1
-    assert result["count_frame2"] == result["n_frame2"] - 1
+    assert result["count_frame1"] == result["n_frame1"] - 1
 
 
 def test_controller_on_an_ideal_channel(environment):
@@ -86,14 +86,21 @@ def test_controller_on_an_ideal_channel(environment):
     result = figures_of(posts.controller(environment, 1.8))
     assert result["count_mismatch"] == 0
     assert result["fire_dec_mismatch"] == 0
-    assert result["fires_before_enable"] == 0
-    assert result["n_frame2"] == pytest.approx(80, abs=1)
-    for frame in (1, 2):
-        assert result[f"count_frame{frame}"] == result[f"n_frame{frame}"]
+    assert result["n_frame1"] == pytest.approx(80, abs=2)
+    assert result["count_frame1"] == result["n_frame1"]
+
+
+def test_controller_counts_fires_before_enable(environment):
+    # the ideal channel has no FIRE_EN, so at 1 uA it fires from the first cycles on
+    controller_raw(environment)
+    waves = read(environment / "controller.raw")
+    record = posts.channel_record(waves, 1.8)
+    result = figures_of(posts.controller(environment, 1.8))
+    assert result["fires_before_enable"] == record.count(0, posts.CONTROLLER_FIRST_EDGE) > 0
 
 
 def test_controller_without_the_strobe_fails(environment):
-    waves, _ = channel_model.run([10e-9, 1e-6], start_up_cycles=posts.CONTROLLER_FIRST_EDGE)
+    waves, _ = channel_model.run([1e-6], start_up_cycles=posts.CONTROLLER_FIRST_EDGE)
     waves["v(frame)"] = np.zeros_like(waves["time"])
     write_raw(environment / "controller.raw", waves)
     with pytest.raises(WaveformError, match="never rises"):
@@ -103,13 +110,6 @@ def test_controller_without_the_strobe_fails(environment):
 def test_controller_framing_a_cycle_early_fails(environment):
     controller_raw(environment, start_up_cycles=posts.CONTROLLER_FIRST_EDGE - 1)
     with pytest.raises(WaveformError, match="starts at edge 9"):
-        posts.controller(environment, 1.8)
-
-
-def test_controller_with_one_frame_fails(environment):
-    waves, _ = channel_model.run([10e-9], start_up_cycles=posts.CONTROLLER_FIRST_EDGE)
-    write_raw(environment / "controller.raw", waves)
-    with pytest.raises(WaveformError, match="framed 1 frames"):
         posts.controller(environment, 1.8)
 
 
