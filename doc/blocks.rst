@@ -5,7 +5,7 @@ The channel contains eight analog leaf cells, xschem schematics under xschem/, c
 hand-written subcircuit in spice/stepic_channel.spice. Bias currents and references come from
 the channel pins, so no block is self-biased. The clamp, the amplifier and the packet cell are
 also drawn in Magic (layout/), and every bench of the main configuration simulates their
-extracted netlists (capacitance only). The other cells are simulated as schematics with
+extracted netlists (capacitance only, the packet's MIM counted once). The other cells are simulated as schematics with
 estimated wire loads. Each table names its bench and says whether its figures come from the
 schematic or the extracted layout. Figures are run by ``signoff sim signoff/stepic.toml BENCH
 --corner CORNER --samples 0`` unless another command is named.
@@ -161,10 +161,10 @@ attempts on the amplifier alone, recorded in the design failures, left the row a
 electrons. The design that meets every other row is the one drawn.
 
 The table above predates the held VG copy. With the hold, the copy's input no longer sits on VG
-in phase 1, and the CI run (``signoff run signoff/stepic.toml``, extracted core) reads 668, 520
-and 827 electrons at tt, ss_cold and ff_hot for the row. The copy's sampled term, now with the
-hold's kT/C, reads 210, 196 and 236 electrons, mostly the noise of its output stage and mirror at
-VCOPY (M8, M7, M6 and M9), so the figure with the copy is 700, 556 and 860 electrons.
+in phase 1. The row's figure holds every term that the bench estimates, and the CI run of
+commit 63e75ce (extracted core) reads 701, 554 and 861 electrons at tt, ss_cold and ff_hot. Of
+that, the copy's sampled term with the hold's kT/C is 210, 191 and 237 electrons, mostly the
+noise of its output stage and mirror at VCOPY (M8, M7, M6 and M9).
 
 Layout
 ~~~~~~
@@ -344,21 +344,23 @@ clamp's own source voltage with vdet on its drain and 1.1 uA drawn, plus 50 mV, 
 (0.90 V at tt, 0.79 V at ss_cold, 0.99 V at ff_hot). VG cannot reach 1.0 V at ss_cold, where the
 copy's input pair would run out of headroom at 1.62 V. The vgcopy bench holds the switch on.
 
-Figures from ``signoff sim signoff/stepic.toml packet_charge vgcopy --corner tt,ss_cold,ff_hot``,
-schematic copy and phases with the extracted packet:
+Figures from the CI run of commit 63e75ce (packet_charge and vgcopy benches), schematic copy
+and phases with the extracted packet, its MIM counted once. The two dc rows at 0.55 and 0.45 V
+come from an earlier ``signoff sim signoff/stepic.toml vgcopy`` run, before the MIM was counted
+once:
 
 ========================================== ======== ======== ======== ===============
 Figure (bench)                             tt       ss_cold  ff_hot   Budget
 ========================================== ======== ======== ======== ===============
-loop phase margin, plate as load (vgcopy,  79.6     88.7     71.3     60
+loop phase margin, plate as load (vgcopy,  79.8     88.8     71.5     60
 deg)
-loop unity gain (vgcopy, MHz)              62.2     66.8     59.0
+loop unity gain (vgcopy, MHz)              62.3     67.0     59.1
 dc gain (vgcopy, dB)                       71.5     73.6     63.8
 VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.21     0.15     0.56
 VCOPY less VG at 0.45 V, dc (vgcopy, mV)   0.34     0.18     2.08
-VCOPY less VG where phase 1 ends after a   0.46     1.42     0.55     2
+VCOPY less VG where phase 1 ends after a   0.50     1.47     0.36     2
 fired cycle (packet_charge, mV)
-packet after a fired cycle less one after  0.035    0.068    0.061    0.1
+packet after a fired cycle less one after  0.024    0.062    0.005    0.1
 a quiet cycle (packet_charge, fC)
 supply current with the bias follower      71       62       73
 (vgcopy, uA)
@@ -371,30 +373,29 @@ The hold capacitor and the copy's input pair sit on VG through the switch during
 deepen VG's load, so the packet's dip at VG falls from 73 to 57 mV and VG takes 15 ns rather than
 11 ns to come within 5 mV at tt (settle bench). When the switches open at the end of phase 2 they
 kick VG by about 3 mV for a moment, which takes it past the 5 mV band, so vg_settle now reads the
-time of that edge: 17.4 to 19.0 ns over the corners and temperatures in the CI run, against 35 ns
-(12.8 to 15.0 ns before the hold).
+time of that edge: 17.1 to 18.8 ns over the corners and temperatures in the CI run of commit
+63e75ce, against 35 ns (12.8 to 15.0 ns before the hold).
 
 Packet figures
 ~~~~~~~~~~~~~~
 
-The figures below come from the main configuration, with the packet cell extracted and the
-phase generator and VG copy as schematics, run by ``signoff sim signoff/stepic.toml BENCH
---samples 0``. VREFP is set once to 1.000 V, which gives 50.0 fC at tt with the MIM counted
-once (see Packet layout). The extracted packet reads 2.6 fC more because of the extraction's
-double count.
+The figures below come from the CI run of commit 63e75ce (main configuration), with the packet
+cell extracted and its MIM counted once, and the phase generator and VG copy as schematics.
+VREFP is set once to 1.000 V, which gives 49.9 fC at tt. Magic's netlist, in the packet's own
+configuration, reads 52.5 fC there (see Packet layout).
 
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge, extracted (fC)       52.46    60.42    45.15    50 within 2 % at tt,
+packet charge (fC)                  49.86    57.83    42.56    50 within 2 % at tt,
                                                                42 at ff_hot
-packet charge at VG after a surge   52.34    60.16    44.91    same as at rest
+packet charge at VG after a surge   49.75    57.62    42.31    same as at rest
 (fC)
-spread of fired packets (fC)        0.037    0.073    0.015    same every packet
-largest no-fire charge (fC)         0.0033   0.0004   0.0027
+spread of fired packets (fC)        0.036    0.066    0.015    same every packet
+largest no-fire charge (fC)         0.0033   0.0003   0.0027
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-charge injection into VG (fC)       -0.066   -0.119   -0.243   1
+charge injection into VG (fC)       -0.067   -0.119   -0.245   1
 CLKD after CLK (packet_timing, ns)  2.79     3.86     2.12     0.5 after the decision
 non-overlap, 1 to 2 (ns)            0.88     1.44     0.62     0.5 at ff_hot
 non-overlap, 2 to 1 (ns)            0.91     1.68     0.59     0.5 at ff_hot
@@ -497,13 +498,13 @@ Figure (bench)                              Worst        Where                  
 =========================================== ============ =========================== =========
 clamp triode resistance (clamp, ohm)        1888         fs_cold_low                 2000
 VG with DET at vdet, 10 nA drawn (clamp, V) 1.1995       sf_hot_high                 1.2
-VG copy loop phase margin (vgcopy, deg)     67.2         ss_hot_low                  60
-VCOPY less VG where phase 1 ends            1.01         ff_hot_low                  2
+VG copy loop phase margin (vgcopy, deg)     67.3         ss_hot_low                  60
+VCOPY less VG where phase 1 ends            0.74         ff_hot_low                  2
 (packet_charge, mV)
-packet after a fired cycle less one after   0.086        ff_hot_passives_high        0.1
+packet after a fired cycle less one after   0.082        sf_cold_low                 0.1
 a quiet cycle (packet_charge, fC)
-packet charge, extracted (packet_charge,    45.4         ss_cold_passives_low        42
-fC)
+packet charge, MIM counted once             42.7         ss_hot_low                  42
+(packet_charge, fC)
 FIRE against charge moved (packet_charge)   0            every crossing              0
 non-overlap (packet_timing, ns)             0.62         fs_hot_high                 0.5
 comparator decision at 1 mV (comparator_    0.90         fs_cold_low                 1.5
@@ -516,10 +517,11 @@ amplifier phase margin with 40 fF at OUT    65.6         sf_cold_low            
 (ota_loop, schematic, deg)
 =========================================== ============ =========================== =========
 
-No block stopped working at a crossing. The VG copy's and the packet's figures above come from
-``signoff sim signoff/stepic_crossed.toml vgcopy packet_charge packet_timing --samples 0`` on the
-final copy, after two of its rows had missed there on the way (Design failures: Held copy slow
-at high VG at a crossing; Load of the VG copy riding on its bias line). The amplifier's gain falls at the ends of the 0.50 to
+No block stopped working at a crossing. The VG copy's, the packet's and the phase generator's
+figures above come from the CI run of commit 63e75ce (crossed configuration), with the
+48-device phase generator and the packet's MIM counted once. Two of the copy's rows had missed
+at crossings on the way to its final design (Design failures: Held copy slow at high VG at a
+crossing; Load of the VG copy riding on its bias line). The amplifier's gain falls at the ends of the 0.50 to
 1.15 V window away from the locked corners: to 45 dB at OUT = 0.50 V at ff_hot_passives_high,
 where the high sink resistors lift the folds and the NMOS cascode nears triode, and to 53 dB at
 OUT = 1.15 V at 1.62 V and 85 C, where the PMOS cascode runs out of headroom. The integrator
@@ -535,15 +537,15 @@ latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER -
 Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
                        (% FS)
 ====================== ============ =========== ============================
-sf_cold_low            0.053        0.080       0
+sf_cold_low            0.023        0.025       0
 ff_hot_low             0.069        0.070       0
 ff_hot_passives_high   0.060        0.084       0
 ====================== ============ =========== ============================
 
-The sf_cold_low figures come from the CI run of the crossed configuration, on the final design
-with the breakpoints around CLKD and reltol 3e-4 (see Integration of the channel benches).
-ff_hot_low and ff_hot_passives_high were run before the breakpoints, the tolerance and the held
-VG copy, and were not run again. The crossed configuration holds fire_dec_transfer and inl at
+The sf_cold_low figures come from the CI run of commit 63e75ce (crossed configuration), with
+the 48-device phase generator, the packet's MIM counted once and reltol 1e-4 (see Integration of
+the channel benches). ff_hot_low and ff_hot_passives_high were run before the breakpoints, the
+tolerance, the held VG copy and the present phase generator, and were not run again. The crossed configuration holds fire_dec_transfer and inl at
 sf_cold_low.
 
 Integration of the channel benches
@@ -627,14 +629,15 @@ boundary value. While int_reset is high, OUT is held at VCM plus the amplifier's
 charge is integrated, but FIRE still follows DEC and fire_en as the FIRE latch does.
 
 Every parameter has a design value and is replaced by a plusarg of the same name (for example
-``+packet_fired_fc=52.574``). The model and agreement benches take them from the block decks,
-run at the same corner within the same command.
+``+packet_fired_fc=49.881``). The model and agreement benches take them from the block decks,
+run at the same corner within the same command. The tt column comes from the CI run of commit
+63e75ce.
 
 ==================== ========== ============================================ =========
 Plusarg              Symbol     Source (bench, figure)                       tt
 ==================== ========== ============================================ =========
-packet_fired_fc      q_fired    packet_charge, q_after_fired_fc              52.574
-packet_quiet_fc      q_quiet    packet_charge, q_after_quiet_fc              52.544
+packet_fired_fc      q_fired    packet_charge, q_after_fired_fc              49.881
+packet_quiet_fc      q_quiet    packet_charge, q_after_quiet_fc              49.854
 cfb_ff               Cfb        feedback, cfb_ff (OUT to VG at 1 MHz)        200.0
 leakage_na           I_leak     feedback, leak_vg_na (into VG, signed)       -0.0006
 ota_gain_db          A          ota_loop, dc_gain_db                         70.74
@@ -651,8 +654,9 @@ fire_delay_ns        t_f        design value (CLKD and the FIRE latch)       3.0
 
 q_fired and q_quiet are the means of the packets in packet_charge's pattern that follow a fired
 cycle and a quiet cycle, with VG at rest. Weighted by their counts they give q_fire_fc. Because
-the deck runs the same extracted packet as the channel, both read 52.6 fC at tt (see Packet
-layout), and the model's D at 1 uA is about 76 packets, as the transistor channel's is. The
+the deck runs the same extracted packet as the channel, its MIM counted once, both read 49.9 fC
+at tt (see Packet layout), and the model's D at 1 uA is about 80 packets, as the transistor
+channel's is. The
 lag is read in comparator_decision on a second comparator, with its own supply, clock and
 threshold, whose OUT falls at 5 mV/ns (1 uA on 200 fF). It is the 20 kohm and 50 fF input
 filter, 7.0 mV at tt. tau takes the ota_step response as one pole. C_VG enters only through
@@ -672,22 +676,23 @@ same schedule, and the bench prints the largest difference of D in percent of fu
 Both benches are ``python3 -m stepic.model sweep`` and ``agreement``, and each run simulates the
 block decks afresh.
 
-The model's INL comes from the packet being larger than the 50 fC that RESIDUE_STEP assumes.
-Each packet counted then carries about 0.05 packets that the residue does not give back, so D
-follows a sawtooth of about 0.08 packets against the charge.
+The model's INL comes mostly from the packet differing from the 50 fC that RESIDUE_STEP assumes
+(57.8 fC at ss_cold and 42.6 fC at ff_hot, with the MIM at the ends of its range). Each packet
+counted then carries a part of a packet that the residue does not give back, so D follows a
+sawtooth against the charge.
 
-The figures below come from ``signoff sim signoff/stepic.toml model --corner CORNER`` and
-``signoff sim signoff/stepic.toml agreement --corner CORNER``, with the clamp, amplifier and
-packet extracted. D is in packets.
+The figures below come from the CI run of commit 63e75ce, with the clamp, amplifier and packet
+extracted and the packet's MIM counted once in the block decks and in the channel alike. D is in
+packets.
 
 ====================================== ======== ======== ======== =============
 Figure (bench)                         tt       ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== =============
-endpoint INL of D, 201 currents        0.101    0.108    0.046    1.0, 0.5
+endpoint INL of D, 201 currents        0.031    0.039    0.035    1.0, 0.5
 (model, % FS)                                                     stretch
-worst difference of D from the         0.028    0.015    0.350    1.0
+worst difference of D from the         0.054    0.088    0.037    1.0
 transistors (agreement, % FS)
-q_fired less q_quiet (packet_charge,   0.030    0.072    0.010
+q_fired less q_quiet (packet_charge,   0.027    0.064    -0.001
 fC)
 ====================================== ======== ======== ======== =============
 
@@ -695,18 +700,16 @@ fC)
 Corner   100 nA            500 nA            1 uA
          (model, channel)  (model, channel)  (model, channel)
 ======== ================= ================= =================
-tt       7.594, 7.602      38.116, 38.093    76.103, 76.109
-ss_cold  6.659, 6.671      33.100, 33.097    66.161, 66.173
-ff_hot   8.843, 8.822      44.248, 44.058    88.478, 88.198
+tt       8.023, 8.035      40.117, 40.107    80.201, 80.244
+ss_cold  6.918, 6.937      34.611, 34.634    69.161, 69.232
+ff_hot   9.415, 9.426      46.965, 46.936    93.986, 93.992
 ======== ================= ================= =================
 
-At ff_hot the channel's D is 0.3 % below the model's at 500 nA and 1 uA, as if its packet were
-45.35 fC rather than the 45.21 fC that packet_charge reads. The transfer bench's frames from
-500 nA to 1 uA at ff_hot (Integration of the channel benches) give 45.34 to 45.39 fC as well,
-so the difference lies between the packet deck and the channel, not in the model. Its cause
-has not been found. The packet deck holds VG with an ideal source, where the channel has the
-amplifier's virtual ground. The CI run of commit c96fba3, with the VG copy's reset switch in
-place, read 0.357 % FS at ff_hot, 0.028 at tt and 0.015 at ss_cold.
+While the channel simulated Magic's raw packet and the packet deck counted its MIM twice as
+well, the channel's D at ff_hot was 0.3 % below the model's at 500 nA and 1 uA, and the CI run
+of commit c96fba3 read 0.357 % FS there (0.028 at tt and 0.015 at ss_cold). With the MIM counted
+once in both, the difference at ff_hot is 0.037 % FS. The packet deck still holds VG with an
+ideal source, where the channel has the amplifier's virtual ground.
 
 A planted fault, feedback_plate_size, enters Cfb in the feedback schematic at the packet
 plate's 4.85 um where 9.85 um was meant. The feedback deck then reads 50 fF, each packet moves

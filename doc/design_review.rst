@@ -67,7 +67,8 @@ Findings
      - At cap low one 50 fF plate falls to 42.8 fF, so 1 uA needs 94 of 100 cycles.
      - degrades margin
      - One plate, at least 42 fC at ff_hot, the channel converts up to about 1.07 uA there.
-     - row packet_least (42.8 fC at ff_hot); transfer at 1 uA at ff_hot
+     - row packet_least (42.6 fC at ff_hot with the MIM counted once, CI run of commit
+       63e75ce); transfer at 1 uA at ff_hot (94 of 100 cycles in the same run)
    * - R8
      - A whole channel with a 20 ps step cap everywhere took about 200 s per 5 us, and CI
        overran its 30 minutes.
@@ -215,7 +216,9 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        the packet at it in the main and crossed configurations. The packet's own configuration
        keeps Magic's raw netlist and its ``tool:`` row.
      - every channel and block bench on the derived netlist; tests/test_mim.py (known plates
-       and parallel capacitors, several MIMs in either order, garbled and plate-less netlists)
+       and parallel capacitors, several MIMs in either order, garbled and plate-less netlists).
+       In the CI run of commit 63e75ce the packet reads 49.9 fC at tt and 42.6 fC at ff_hot, 1 uA
+       uses 94 of 100 cycles there, and surge recovery at ff_hot is 1.28 us
    * - R23
      - CI took 326 CPU-minutes, about three hours on a 2-core machine, and the transfer bench
        half of it at about 425 time points a clock cycle with the controller cosimulated.
@@ -224,7 +227,8 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        sources after 25 cycles, the channel transients use KLU, and the phase generator has 48
        devices in place of 96. A budget of 2.5 CPU-hours for the whole run, with the
        step-halving check kept and no row's definition changed.
-     - the CPU table of every bench run printed by CI and given in the README; the step-halving
+     - the CPU table of every bench run printed by CI and given in the README (CI run of commit
+       63e75ce: 8591 s of user time, 2.39 CPU-hours, 19.8 minutes on 8 cores); the step-halving
        record in the Channel blocks reference
    * - R24
      - The loop's phase margin was taken with OUT at 0.80 V only, while OUT moves over 0.56 to

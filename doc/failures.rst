@@ -429,6 +429,16 @@ against the guarded run, and the CPU did not fall measurably (237 against 227 CP
 other runs sharing the cores). On the first phase generator the same removal had cut the points
 by 15 % and raised the rejected steps by 12 %. The three guard sources stay.
 
+The accuracy check then asked for a tighter tolerance (Channel transients not converged with the
+latched phase generator), and the CI run of commit 33ffff1 took 9466 s of user time (2.63
+CPU-hours) and 22.6 minutes on 8 cores, with the controller bench at 247 CPU-s a run over two
+frames. That run failed at its last step, because the cost report took a planted fault's own
+log for a bench run, and the report was mended. That bench was cut to its reset and first frame, at 1 uA, which still checks the count
+of a whole frame and reaches the count's high bits. The CI run of commit 63e75ce took 8591 s of
+user time (2.39 CPU-hours, within the budget) and 19.8 minutes on 8 cores. The transfer bench
+took 337 CPU-s a run against its 300, the agreement's transistor channel 212 to 227 against 300
+(340 with its block decks), the surge 200 against 200 and the settle 72 against 100.
+
 Channel transients not converged with the latched phase generator
 -----------------------------------------------------------------
 
