@@ -85,8 +85,9 @@ own (controller), transfer started by     points a cycle
 sources after 25 cycles, record 24.45 to
 21.02 us
 KLU for every channel transient, the      packet_charge 122 to 94 CPU-s at tt with the same
-settle bench and the packet deck          figures; 2 to 3.5 % fewer iterations on the
-                                          channel transients
+settle bench and the packet deck          figures; on the channel transients the same
+                                          points, and about 2 to 3.5 % less CPU in the
+                                          matrix factor and solve
 phase generator redrawn with 48 devices   transfer 543 to 227 CPU-s at tt, 257 to 224
 in place of 96 (one RC delay stage, a     points a cycle; settle 155 to 85 CPU-s a run
 latch that settles before CLKD rises)

@@ -410,9 +410,9 @@ reset and first frame) and let the transfer bench start from sources after 25 cy
 other channel benches do, so its record fell from 24.45 to 21.02 us. The transfer bench then took
 543 CPU-s at tt and 257 points a cycle, with D within 0.001 packets of the earlier frames at the
 same currents. KLU was switched on for the channel transients and the packet deck. It gave the
-same figures and took the packet deck from 122 to 94 CPU-s, but on the channel transients it cut
-the solver's iterations by only 2 to 3.5 %, because most of their time is spent loading the
-devices.
+same figures and took the packet deck from 122 to 94 CPU-s. On the channel transients it left
+the iterations and points as they were and shortened only the matrix factor and solve, about 2
+to 3.5 % of the CPU, because most of their time is spent loading the devices.
 
 The second attempt redrew the phase generator with 48 devices in place of 96 (Phase generator's
 edges in the channel transients). With KLU the transfer bench took 227 CPU-s at tt and 224
@@ -433,11 +433,11 @@ The accuracy check then asked for a tighter tolerance (Channel transients not co
 latched phase generator), and the CI run of commit 33ffff1 took 9466 s of user time (2.63
 CPU-hours) and 22.6 minutes on 8 cores, with the controller bench at 247 CPU-s a run over two
 frames. That run failed at its last step, because the cost report took a planted fault's own
-log for a bench run, and the report was mended. That bench was cut to its reset and first frame, at 1 uA, which still checks the count
-of a whole frame and reaches the count's high bits. The CI run of commit 63e75ce took 8591 s of
-user time (2.39 CPU-hours, within the budget) and 19.8 minutes on 8 cores. The transfer bench
-took 337 CPU-s a run against its 300, the agreement's transistor channel 212 to 227 against 300
-(340 with its block decks), the surge 200 against 200 and the settle 72 against 100.
+log for a bench run, and the report was mended. The controller bench was then cut to its reset
+and first frame, at 1 uA, which still checks the count of a whole frame and reaches the count's
+high bits. The CI run of commit 63e75ce took 8591 s of user time (2.39 CPU-hours, within the
+budget) and 19.8 minutes on 8 cores. The transfer bench still takes more than its 300 CPU-s a
+run, and each bench against its target is given in Verification cost.
 
 Channel transients not converged with the latched phase generator
 -----------------------------------------------------------------

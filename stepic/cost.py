@@ -45,16 +45,11 @@ def last(pattern, text, kind=float):
     return kind(float(found[-1])) if found else None
 
 
-def run_of(folder, log, config_root):
-    """One run folder: config, bench and corner from its path below the configuration's spec."""
+def run_of(log, config_root):
+    """One bench run, from its log at spec/BENCH/WHERE below the configuration's folder."""
     text = log.read_text(errors="replace")
-    parts = folder.relative_to(config_root).parts
-    if "spec" not in parts or parts.index("spec") + 2 > len(parts):
-        raise CostError(f"{folder} is not a bench's run folder")
-    index = parts.index("spec")
-    prefix = "/".join(parts[:index])
-    bench = parts[index + 1]
-    where = "/".join(parts[index + 2:])
+    folder = log.parent
+    prefix = folder.parents[2].relative_to(config_root).as_posix()
     cpu = last(CPU_LINE, text)
     if cpu is None:
         raise CostError(f"{log} holds no cpu_s line")
@@ -62,8 +57,8 @@ def run_of(folder, log, config_root):
     points = last(POINTS_LINE, text, int) if log.name == "run.log" else None
     if points is None:
         points = last(COMMAND_POINTS_LINE, text, int)
-    config = config_root.name + (f" ({prefix})" if prefix else "")
-    return Run(config, bench, where, cpu, points, last(CYCLE_LINE, text))
+    config = config_root.name + (f" ({prefix})" if prefix != "." else "")
+    return Run(config, folder.parent.name, folder.name, cpu, points, last(CYCLE_LINE, text))
 
 
 def collect(roots):
@@ -75,7 +70,7 @@ def collect(roots):
         # a bench run is spec/BENCH/WHERE; a fault's own log sits beside its copy's runs
         logs = sorted(path for name in LOGS for path in root.rglob(name)
                       if path.parents[2].name == "spec")
-        found = [run_of(log.parent, log, root) for log in logs]
+        found = [run_of(log, root) for log in logs]
         if not found:
             raise CostError(f"{root} holds no bench run")
         runs += found

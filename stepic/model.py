@@ -13,7 +13,7 @@ import numpy as np
 from . import design, figures
 from .cputime import own_and_children_seconds
 from .frames import frame_result
-from .posts import START_UP_CYCLES, channel_record, fire_dec, measure_frames, serve
+from .posts import channel_record, fire_dec, frame_edges, measure_frames, serve
 from .rawfile import WaveformError, read, vector
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -221,7 +221,7 @@ def transistor_results(folder, vdd):
     time = vector(waves, "time")
     current = vector(waves, "i(vdetector)")
     record = channel_record(waves, vdd)
-    edges = START_UP_CYCLES + design.FRAME_CYCLES * np.arange(len(AGREEMENT_CURRENTS) + 1)
+    edges = frame_edges(len(AGREEMENT_CURRENTS))
     _, currents, results, _ = zip(*measure_frames(record, time, current, edges))
     return np.array(currents), np.array(results), fire_dec(waves, record, vdd)
 

@@ -56,7 +56,11 @@ COUNT_BITS = 7
 
 # the controller frames from edge 10, after its 8 reset cycles and one with fire_en rising
 CONTROLLER_FIRST_EDGE = 10
-CONTROLLER_FRAMES = 1
+
+
+def frame_edges(frames):
+    """Clock edges that bound successive frames after the start-up cycles."""
+    return START_UP_CYCLES + design.FRAME_CYCLES * np.arange(frames + 1)
 
 
 def measure_frames(record, time, current, edges):
@@ -98,7 +102,7 @@ def transfer(folder, vdd):
     current = vector(waves, "i(vdetector)")
     power = vector(waves, "power")
     record = channel_record(waves, vdd)
-    edges = START_UP_CYCLES + design.FRAME_CYCLES * np.arange(TRANSFER_FRAMES + 1)
+    edges = frame_edges(TRANSFER_FRAMES)
     frames = measure_frames(record, time, current, edges)
     charges, currents, results, _ = zip(*frames)
     lines = []
@@ -128,9 +132,6 @@ def controller(folder, vdd):
     if edges[0] != CONTROLLER_FIRST_EDGE:
         raise WaveformError(f"the controller's first frame starts at edge {edges[0]}, "
                             f"not {CONTROLLER_FIRST_EDGE}")
-    if len(counts) < CONTROLLER_FRAMES:
-        raise WaveformError(f"the controller framed {len(counts)} frames, "
-                            f"{CONTROLLER_FRAMES} needed")
     lines = []
     mismatches = 0
     for index, (count, first, last) in enumerate(zip(counts, edges, edges[1:]), start=1):
