@@ -109,6 +109,9 @@ The README gives the table of every bench run from the last CI run, with the use
 whole run. The CI run of commit 63e75ce took 8591 s of user time (2.39 CPU-hours) and 19.8
 minutes on 8 cores. Against the per-run targets, the transfer bench took 337 CPU-s a run (300),
 the surge 200 (200), the settle 72 (100), the agreement's transistor channel 212 to 227 (300)
-and the crossed transfer 257 (300). A bench's CPU in CI is higher than the same run on a quieter machine, because eight
+and the crossed transfer 257 (300). The CI run of commit 4324b2d, which simulated the same
+benches with the same time points, took 9199 s of user time (2.56 CPU-hours, 2 % over the
+budget) and 21.5 minutes, so the total moves by about 7 % from run to run with the load on the
+machine. A bench's CPU in CI is higher than the same run on a quieter machine, because eight
 runs share the cores and their caches (the transfer bench at tt took 312 CPU-s beside three other
 runs and 360 in CI).

@@ -228,7 +228,8 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        devices in place of 96. A budget of 2.5 CPU-hours for the whole run, with the
        step-halving check kept and no row's definition changed.
      - the CPU table of every bench run printed by CI and given in the README (CI run of commit
-       63e75ce: 8591 s of user time, 2.39 CPU-hours, 19.8 minutes on 8 cores); the step-halving
+       63e75ce: 8591 s of user time, 2.39 CPU-hours, 19.8 minutes on 8 cores; CI run of commit
+       4324b2d: 9199 s, 2.56 CPU-hours, 21.5 minutes); the step-halving
        record in the Channel blocks reference
    * - R24
      - The loop's phase margin was taken with OUT at 0.80 V only, while OUT moves over 0.56 to

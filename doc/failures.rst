@@ -436,8 +436,10 @@ frames. That run failed at its last step, because the cost report took a planted
 log for a bench run, and the report was mended. The controller bench was then cut to its reset
 and first frame, at 1 uA, which still checks the count of a whole frame and reaches the count's
 high bits. The CI run of commit 63e75ce took 8591 s of user time (2.39 CPU-hours, within the
-budget) and 19.8 minutes on 8 cores. The transfer bench still takes more than its 300 CPU-s a
-run, and each bench against its target is given in Verification cost.
+budget) and 19.8 minutes on 8 cores. The CI run of commit 4324b2d, with the same benches and
+time points, took 9199 s (2.56 CPU-hours, 2 % over) and 21.5 minutes, so the budget is met only
+within the run-to-run spread of the shared machine. The transfer bench still takes more than its
+300 CPU-s a run, and each bench against its target is given in Verification cost.
 
 Channel transients not converged with the latched phase generator
 -----------------------------------------------------------------
