@@ -20,6 +20,7 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
   real vth_v = 0.80;
   real vcm_v = 0.55;
   real fire_delay_ns = 3.0;
+  real res_lag_ns = 0.0;
 
   // the follower's gain and offset are taken at this OUT
   localparam real FOLLOWER_POINT = 0.80;
@@ -44,6 +45,12 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
 
   function real follower(input real level);
     follower = follower_mid_v + follower_gain * (level - FOLLOWER_POINT);
+  endfunction
+
+  // RES trails the detector current by res_lag_ns: VG's own error across the detector's
+  // capacitance while OUT ramps, and the follower's delay
+  function real lagging(input real current);
+    lagging = share * current * 1e-9 * res_lag_ns / (1e-15 * cfb_ff);
   endfunction
 
   // charge into VG since the last call, with the current and reset that held over that time
@@ -79,12 +86,14 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
       if ($value$plusargs("vth_v=%f", vth_v)) ;
       if ($value$plusargs("vcm_v=%f", vcm_v)) ;
       if ($value$plusargs("fire_delay_ns=%f", fire_delay_ns)) ;
+      if ($value$plusargs("res_lag_ns=%f", res_lag_ns)) ;
     end
   endtask
 
   initial begin
     read_plusargs();
-    if (cfb_ff <= 0.0 || settle_tau_ns <= 0.0 || fire_delay_ns <= 0.0 || fire_delay_ns >= 20.0) begin
+    if (cfb_ff <= 0.0 || settle_tau_ns <= 0.0 || fire_delay_ns <= 0.0 || fire_delay_ns >= 20.0
+        || res_lag_ns < 0.0) begin
       $display("stepic_model: parameter out of range");
       $finish(1);
     end
@@ -124,7 +133,7 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
     decision = seen < vth_v + 1e-3 * comparator_offset_mv;
 
     // RES as it stands just ahead of the edge
-    res = follower(out - unsettled);
+    res = follower(out - unsettled + lagging(current_held));
     unsettled = 0.0;
 
     // FIRE latch and packet
@@ -143,7 +152,7 @@ module stepic_model (input wire clk, input wire int_reset, input wire fire_en, o
   always @(negedge clk) begin
     collect();
     if (!reset_held && last_edge >= 0.0)
-      res = follower(out - unsettled - share * (charge + (current_held + 1e-9 * leakage_na)
-            * 1e-9 * (last_edge + period - $realtime)) / (1e-15 * cfb_ff));
+      res = follower(out - unsettled + lagging(current_held) - share * (charge + (current_held
+            + 1e-9 * leakage_na) * 1e-9 * (last_edge + period - $realtime)) / (1e-15 * cfb_ff));
   end
 endmodule

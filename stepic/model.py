@@ -22,7 +22,7 @@ BLOCK_DECKS = ROOT / "benches" / "blocks"
 AGREEMENT_DECK = ROOT / "benches" / "agreement.sp"
 
 BLOCKS = ("packet_charge", "comparator_offset", "comparator_decision", "buffer", "feedback",
-          "ota_loop", "ota_step")
+          "ota_loop", "ota_step", "integrator_lag")
 
 # linear, so that every part of the scale weighs the same in an INL given in % FS
 SWEEP_CURRENTS = np.linspace(10e-9, 1e-6, 201)
@@ -114,6 +114,7 @@ def model_parameters(results):
         "leakage_na": required(results, "feedback", "leak_vg_na"),
         "ota_gain_db": required(results, "ota_loop", "dc_gain_db"),
         "ota_offset_mv": required(results, "ota_loop", "offset_mv"),
+        "res_lag_ns": required(results, "integrator_lag", "res_lag_ns"),
         # one pole: the step falls from its jump to the 5 mV band in the settling time
         "settle_tau_ns": settle / math.log(jump / band),
     }

@@ -20,6 +20,7 @@ BLOCK_FIGURES = {
     "feedback": {"cfb_ff": 200.0, "leak_vg_na": 0.0},
     "ota_loop": {"dc_gain_db": 200.0, "offset_mv": 0.0},
     "ota_step": {"vg_jump_mv": 5 * math.e, "vg_settle_ns": 4.5},
+    "integrator_lag": {"res_lag_ns": 0.0},
 }
 
 
@@ -124,6 +125,17 @@ def test_model_with_a_large_packet_keeps_the_residue_honest(tmp_path):
     fires = frames[0][1]
     charge = 500e-9 * design.FRAME
     assert results[0] == pytest.approx(fires + (charge - fires * 52.6e-15) / 50e-15, abs=2e-3)
+
+
+def test_res_lag_moves_only_frames_whose_current_steps(tmp_path):
+    # RES trails the current by 10 ns, so a frame that starts at 500 nA and ends at 1 uA reads
+    # 5 fC short, while a frame at one current throughout is untouched
+    currents = [500e-9, 500e-9, 1e-6, 1e-6]
+    _, plain = model.model_results(model.run_model(tmp_path / "plain", currents, ideal_parameters()))
+    _, lagged = model.model_results(
+        model.run_model(tmp_path / "lagged", currents, ideal_parameters(res_lag_ns=10.0)))
+    shortfall = 500e-9 * 10e-9 * design.FOLLOWER_GAIN / (200e-15 * design.RESIDUE_STEP)
+    assert lagged - plain == pytest.approx([0.0, 0.0, -shortfall, 0.0], abs=2e-3)
 
 
 @pytest.mark.parametrize("fired, quiet", [(60.0, 40.0), (40.0, 60.0)])

@@ -27,7 +27,3 @@ C {devices/lab_pin.sym} -180 50 0 0 {name=l10 lab=IBUF}
 C {devices/lab_pin.sym} -140 80 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -140 50 0 1 {name=l12 lab=VSS}
 T {diode for 10 uA from IBUF, L 2 for mirror accuracy} -300 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 50 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 200 20 0 0 {name=l13 lab=RES}
-C {devices/lab_pin.sym} 200 80 0 0 {name=l14 lab=VSS}
-T {wire estimate} 220 40 0 0 0.2 0.2 {}

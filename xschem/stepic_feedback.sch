@@ -22,11 +22,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 
 C {devices/lab_pin.sym} 0 170 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l8 lab=VSS}
 T {load 133 fF, with the follower and comparator about 200 fF at OUT for the sampled noise} 30 190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -100 0 0 {name=Cw1 m=1 value=3f}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l9 lab=VG}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l10 lab=VSS}
-T {wire estimate} 320 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 -100 0 0 {name=Cw2 m=1 value=5f}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=l11 lab=OUT}
-C {devices/lab_pin.sym} 400 -70 0 0 {name=l12 lab=VSS}
-T {wire estimate} 420 -110 0 0 0.2 0.2 {}

@@ -58,9 +58,6 @@ C {devices/lab_pin.sym} 20 990 0 1 {name=l24 lab=CLKDB}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l25 lab=CLKD}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l26 lab=VDD}
 T {minimum size} 120 950 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1120 0 0 {name=Cw1 m=1 value=2f}
-C {devices/lab_pin.sym} 0 1090 0 1 {name=l27 lab=CLKD}
-C {devices/lab_pin.sym} 0 1150 0 1 {name=l28 lab=VSS}
 T {wire estimate} 120 1110 0 0 0.2 0.2 {}
 T {fire latch, open while clkd is low} 420 -75 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -325,3 +322,72 @@ C {devices/lab_pin.sym} 3020 830 0 1 {name=l198 lab=VSS}
 C {devices/lab_pin.sym} 2980 800 0 0 {name=l199 lab=PH1LD}
 C {devices/lab_pin.sym} 3020 800 0 1 {name=l200 lab=VSS}
 T {minimum size} 3120 790 0 0 0.2 0.2 {}
+T {wiring estimates until drawn, 0.1 fF/um of metal1} 3200 -75 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3200 0 0 0 {name=Cw1 m=1 value=3f}
+C {devices/lab_pin.sym} 3200 -30 0 1 {name=lw1 lab=CLKD}
+C {devices/lab_pin.sym} 3200 30 0 1 {name=lw2 lab=VSS}
+T {runs the delay row to eleven gates, about 30 um} 3260 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 120 0 0 {name=Cw2 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 90 0 1 {name=lw3 lab=CLKDB}
+C {devices/lab_pin.sym} 3200 150 0 1 {name=lw4 lab=VSS}
+T {four gates along the row, 15 um} 3260 110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 240 0 0 {name=Cw3 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 210 0 1 {name=lw5 lab=CLKS}
+C {devices/lab_pin.sym} 3200 270 0 1 {name=lw6 lab=VSS}
+T {five terminals along the row, 15 um} 3260 230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 360 0 0 {name=Cw4 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 330 0 1 {name=lw7 lab=FIREB}
+C {devices/lab_pin.sym} 3200 390 0 1 {name=lw8 lab=VSS}
+T {latch to six gates, 15 um} 3260 350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 480 0 0 {name=Cw5 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 450 0 1 {name=lw9 lab=A1LB}
+C {devices/lab_pin.sym} 3200 510 0 1 {name=lw10 lab=VSS}
+T {five terminals, 15 um} 3260 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 600 0 0 {name=Cw6 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 570 0 1 {name=lw11 lab=PH1LD}
+C {devices/lab_pin.sym} 3200 630 0 1 {name=lw12 lab=VSS}
+T {four terminals, 15 um} 3260 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 720 0 0 {name=Cw7 m=1 value=1.5f}
+C {devices/lab_pin.sym} 3200 690 0 1 {name=lw13 lab=PH2LB}
+C {devices/lab_pin.sym} 3200 750 0 1 {name=lw14 lab=VSS}
+T {four terminals, 15 um} 3260 710 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 840 0 0 {name=Cw8 m=1 value=1f}
+C {devices/lab_pin.sym} 3200 810 0 1 {name=lw15 lab=LP}
+C {devices/lab_pin.sym} 3200 870 0 1 {name=lw16 lab=VSS}
+T {three terminals, 10 um} 3260 830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 960 0 0 {name=Cw9 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 930 0 1 {name=lw17 lab=LN1}
+C {devices/lab_pin.sym} 3200 990 0 1 {name=lw18 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1080 0 0 {name=Cw10 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1050 0 1 {name=lw19 lab=LN2}
+C {devices/lab_pin.sym} 3200 1110 0 1 {name=lw20 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1070 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1200 0 0 {name=Cw11 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1170 0 1 {name=lw21 lab=KP}
+C {devices/lab_pin.sym} 3200 1230 0 1 {name=lw22 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1320 0 0 {name=Cw12 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1290 0 1 {name=lw23 lab=KN}
+C {devices/lab_pin.sym} 3200 1350 0 1 {name=lw24 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1440 0 0 {name=Cw13 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1410 0 1 {name=lw25 lab=N1A}
+C {devices/lab_pin.sym} 3200 1470 0 1 {name=lw26 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1430 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1560 0 0 {name=Cw14 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1530 0 1 {name=lw27 lab=N2A}
+C {devices/lab_pin.sym} 3200 1590 0 1 {name=lw28 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1680 0 0 {name=Cw15 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1650 0 1 {name=lw29 lab=N2B}
+C {devices/lab_pin.sym} 3200 1710 0 1 {name=lw30 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1800 0 0 {name=Cw16 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1770 0 1 {name=lw31 lab=N3A}
+C {devices/lab_pin.sym} 3200 1830 0 1 {name=lw32 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1920 0 0 {name=Cw17 m=1 value=0.5f}
+C {devices/lab_pin.sym} 3200 1890 0 1 {name=lw33 lab=N4A}
+C {devices/lab_pin.sym} 3200 1950 0 1 {name=lw34 lab=VSS}
+T {between neighbouring devices, 5 um} 3260 1910 0 0 0.2 0.2 {}

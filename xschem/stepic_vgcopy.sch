@@ -92,29 +92,54 @@ C {devices/lab_pin.sym} 600 1090 0 0 {name=l32 lab=VGF}
 C {devices/lab_pin.sym} 600 1150 0 0 {name=l33 lab=VSS}
 T {200 ff hold, under 2 ns with the switch, so 0.1 fc of switch charge left over moves vgf by 0.5 mv} 720 1110 0 0 0.2 0.2 {}
 T {output stage} 1020 -75 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M8 L=1 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l34 lab=VCOPY}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l36 lab=X}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l37 lab=VSS}
-T {six times m7 at six times its current, so x sits at the diode voltage and the copy has no built-in offset} 1320 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=1.5 W=72 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
+T {nine times m7 at nine times its current, so x sits at the diode voltage and the copy has no built-in offset} 1320 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M9 L=1.25 W=90 nf=18 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l39 lab=VCOPY}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l40 lab=PBIAS}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l41 lab=VDD}
-T {30 uA load, six times m2 in w/l; l 1.5 keeps its gate small enough that the kick on vcopy does not ride on pbias into the next cycle, and long enough for its current to hold as vcopy moves} 1320 150 0 0 0.2 0.2 {}
+T {45 uA load, nine times m2 in w/l: at 30 uA the copy was still 1.6 mv from the held vg when phase 1 ended at ss_cold, after the bottom plate's 40 mv kick. l 1.25, because at l 1 its current moved with vcopy and left 1.5 mv of offset at vg rest, ff_hot} 1320 150 0 0 0.2 0.2 {}
 T {compensation and load} 1620 -75 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R1 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l42 lab=X}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l43 lab=XZ}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l44 lab=VSS}
 T {about 8.6 kohm, above 1/gm of m8, puts the miller zero in the left half plane, where it buys back the margin that the wider pair took} 1920 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l45 lab=XZ}
 C {devices/lab_pin.sym} 1800 190 0 0 {name=l46 lab=VCOPY}
-T {173 ff miller capacitor sets the loop unity gain near 60 mhz, below the output pole} 1920 150 0 0 0.2 0.2 {}
+T {141 ff miller capacitor sets the loop unity gain near 75 mhz (88 at ss_cold), below the faster output pole, with 70 degrees at ff_hot} 1920 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 290 0 0 {name=l47 lab=VCOPY}
 C {devices/lab_pin.sym} 1800 350 0 0 {name=l48 lab=VSS}
 T {50 ff holds vcopy through the switch edges} 1920 310 0 0 0.2 0.2 {}
+T {wiring estimates until drawn, 0.1 fF/um of metal1} 2400 -75 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2400 0 0 0 {name=Cw1 m=1 value=2f}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=lw1 lab=PBIAS}
+C {devices/lab_pin.sym} 2400 30 0 1 {name=lw2 lab=VSS}
+T {bias diode to the tail and the output load, across the cell, 20 um} 2460 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 120 0 0 {name=Cw2 m=1 value=1f}
+C {devices/lab_pin.sym} 2400 90 0 1 {name=lw3 lab=CTAIL}
+C {devices/lab_pin.sym} 2400 150 0 1 {name=lw4 lab=VSS}
+T {tail to the pair, 10 um} 2460 110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 240 0 0 {name=Cw3 m=1 value=1f}
+C {devices/lab_pin.sym} 2400 210 0 1 {name=lw5 lab=MIRA}
+C {devices/lab_pin.sym} 2400 270 0 1 {name=lw6 lab=VSS}
+T {mirror, 10 um} 2460 230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 360 0 0 {name=Cw4 m=1 value=1.5f}
+C {devices/lab_pin.sym} 2400 330 0 1 {name=lw7 lab=X}
+C {devices/lab_pin.sym} 2400 390 0 1 {name=lw8 lab=VSS}
+T {pair to the output gate and the zero resistor, 15 um} 2460 350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 480 0 0 {name=Cw5 m=1 value=1.5f}
+C {devices/lab_pin.sym} 2400 450 0 1 {name=lw9 lab=VGF}
+C {devices/lab_pin.sym} 2400 510 0 1 {name=lw10 lab=VSS}
+T {hold switches, dummies, hold plate and pair gate, 15 um} 2460 470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 600 0 0 {name=Cw6 m=1 value=0.5f}
+C {devices/lab_pin.sym} 2400 570 0 1 {name=lw11 lab=XZ}
+C {devices/lab_pin.sym} 2400 630 0 1 {name=lw12 lab=VSS}
+T {zero resistor to the miller plate, 5 um} 2460 590 0 0 0.2 0.2 {}

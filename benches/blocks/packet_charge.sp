@@ -1,167 +1,170 @@
-* stepic packet subtractor: charge per cycle, fire flag and fire enable
+* stepic packet subtractor on a real virtual ground: charge per cycle, fire flag, fire enable and the vg copy
 .param refp=1.0
 
+* integrator around vg, as in the channel, with the comparator choosing the packets
+xclamp det vg vclamp 0 stepic_clamp
+xota vg vcm out ibias vdd 0 stepic_ota
+xfeedback vg out rst 0 stepic_feedback
+xcomparator out vth clk dec vdd 0 stepic_comparator
+xbuffer out res ibuf vdd 0 stepic_buffer
+cres res 0 1p
+
+* packet and vg copy behind an ammeter, so that the charge that they take from vg is counted.
+* the solver integrates it on a capacitor of its own: meas integ of the current's samples was
+* off by up to 0.1 fC at these steps
+vvg vg vg_packet 0
+fcharge 0 charge vvg 1
+ccharge charge 0 1p
+rcharge charge 0 1g
 xphases clk dec fire_en fire ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_phases
-xvgcopy vg vcopy vcopy ph2 ph2b 0 ibuf vdd 0 stepic_vgcopy
-xdut vg vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
+xvgcopy vg_packet vcopy vcopy ph2 ph2b rst ibuf vdd 0 stepic_vgcopy
+xdut vg_packet vcopy vrefp vrefn ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vdd 0 stepic_packet
+cfire fire 0 10f
 
-* the residue follower's IBUF diode biases the vg copy
-xbias bias_out bias_res ibuf vdd 0 stepic_buffer
-vbias_out bias_out 0 0.8
-ibuf 0 ibuf 10u
-rbuf 0 ibuf 10meg
-cbias_res bias_res 0 1p
+* the channel's estimated wiring between the cells
+.include $ROOT/spice/stepic_channel.spice
+xwires det vg out dec clk fire_en fire rst ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vcopy res ibuf ibias
++ vclamp vcm vth vrefp vrefn 0 stepic_wires
 
+* pins
 vsup sup 0 {vdd}
 rsup sup vdd 1
-vvg vg 0 0.55
+vcm_src vcm_in 0 0.55
+rcm vcm_in vcm 100
 vrp rp 0 {refp}
 rrp rp vrefp 100
 vrn rn 0 0
 rrn rn vrefn 100
-vclk ck 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
+vclamp_src clamp_in 0 1.85
+rclamp clamp_in vclamp 1k
+ibias 0 ibias 10u
+rbias 0 ibias 10meg
+ibuf 0 ibuf 10u
+rbuf 0 ibuf 10meg
+vclk ck 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
 rclk ck clk 50
-cfire fire 0 10f
 
-* decision for cycle k settles 1 ns after clock edge k (edges at 20 ns + k x 40 ns)
-* cycles 0 to 15: F F | F N F F N N F N | F F F F with fire_en low | F N
-vdec dc0 0 pwl(0 {vdd} 141n {vdd} 141.2n 0 181n 0 181.2n {vdd} 261n {vdd} 261.2n 0
-+ 341n 0 341.2n {vdd} 381n {vdd} 381.2n 0 421n 0 421.2n {vdd} 621n {vdd} 621.2n 0)
-rdec dc0 dec 1k
-ven en0 0 pwl(0 {vdd} 400n {vdd} 400.2n 0 560n 0 560.2n {vdd})
-ren en0 fire_en 1k
+* clock edge k at 10 ns + 40 ns k. reset and fire enable low through cycle 0. cycles 17 to 19:
+* fire enable low, the threshold above OUT so that DEC is high, and no detector current, so that
+* OUT holds. edge 22 + 5 ns: the surge, after which every cycle fires
+vrst rst_in 0 pwl(0 {vdd} 48n {vdd} 48.2n 0)
+rrst rst_in rst 1k
+ven en_in 0 pwl(0 0 48n 0 48.2n {vdd} 670n {vdd} 670.2n 0 790n 0 790.2n {vdd})
+ren en_in fire_en 1k
+vth_src vth_in 0 pwl(0 0.8 670n 0.8 670.2n 1.3 790n 1.3 790.2n 0.8)
+rth vth_in vth 100
 
-* vg while packets fire after a surge: the clamp's source with vdet on its drain and the
-* packets' 1.1 uA drawn from it; the copy must follow vg up to there (1.0 V at most)
-xclamp clamp_drain clamp_source clamp_gate 0 stepic_clamp
-vclamp_drain clamp_drain 0 {vdet}
-vclamp_gate clamp_bias 0 1.85
-rclamp_gate clamp_bias clamp_gate 1k
-iclamp_load clamp_source 0 1.1u
-cclamp_load clamp_source 0 200f
+* detector: 0.8 uA fires about two cycles in three, with packets after fired and after quiet
+* cycles, and keeps OUT between 0.56 and 1.05 V; the surge is the channel's, 100 uA for 100 ns
+* unable to lift DET above vdet
+.param irest=0.8u
+idetector 0 det pwl(0 0 50n 0 50.2n {irest} 690n {irest} 690.2n 0 810n 0 810.2n {irest})
+vsurge_gate surge_gate 0 pwl(0 0 895n 0 896n 1 995n 1 996n 0)
+bsurge 0 det i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det)) / 0.1))
+cdetector det 0 200f
 
-.save i(vvg) v(fire) v(vcopy) v(vg) v(ph1) v(vdd) v(rp) v(clamp_source)
+.save v(charge) v(fire) v(vcopy) v(vg) v(xvgcopy.vgf) v(out) v(ph1) v(vdd)
 
-* sparse solver, transient only
-.options klu
+* integration as in the channel's transients, with a finer step limit for the packet's edges
+.include $ROOT/benches/channel_integration.spice
+.param step_limit=0.25n
+.csparam step_limit={step_limit}
 
 .control
 set num_threads=1
-compose fired values 1 1 1 0 1 1 0 0 1 0 0 0 0 0 1 0
-compose enabled values 1 1 1 1 1 1 1 1 1 1 0 0 0 0 1 1
-let q = unitvec(16) * 0
-let f = unitvec(16) * 0
-let qlow = unitvec(16) * 0
-let qvg1 = unitvec(16) * 0
-let swing = unitvec(2) * 0
-let vcopy_range = unitvec(3) * 0
-let copy_error = unitvec(2) * 0
+tran 0.1n 1252n 0 $&step_limit
+let half = v(vdd)[0] / 2
+let cycles = 31
 
-* pass 0 nominal, pass 1 with vg at its level after a surge, pass 2 with vrefp 0.2 v lower
-* injection is the intercept of charge against reference swing, because with
-* vrefp = vrefn the bottom plate floats and its own offset would count
-op
-let surge_level = v(clamp_source) + 0.05
-if surge_level gt 1.0
-  let surge_level = 1.0
+* sections by cycle: 1 rest, 2 fire enable low, 3 after the surge; 0 not read
+let section = unitvec(cycles) * 0
+let k = 3
+while k < 17
+  let section[k] = 1
+  let k = k + 1
 end
-setplot const
-let vg_high = op1.surge_level
-echo "vg_high_v = $&vg_high"
-
-let pass = 0
-while pass < 3
-  if pass = 1
-    alter vvg dc = $&vg_high
-  end
-  if pass = 2
-    let vlow = swing[1]
-    alter vvg dc = 0.55
-    alter vrp dc = $&vlow
-  end
-  tran 20p 660n
-  let half = v(vdd)[0] / 2
-  if pass = 0
-    meas tran vrefp_nominal find v(rp) at=1n
-    let swing[0] = vrefp_nominal
-    let swing[1] = vrefp_nominal - 0.2
-    meas tran vcopy_quiet find v(vcopy) at=100n
-    meas tran vcopy_max max v(vcopy) from=100n to=400n
-    meas tran vcopy_min min v(vcopy) from=100n to=400n
-    let vcopy_range[0] = vcopy_min
-    let vcopy_range[1] = vcopy_max
-    let vcopy_range[2] = vcopy_quiet
-  end
-  let k = 2
-  while k < 16
-    let t1 = 20.1e-9 + 40e-9 * k
-    let t2 = t1 + 40e-9
-    let ts = t1 + 20e-9
-    meas tran qcycle integ i(vvg) from=$&t1 to=$&t2
-    meas tran vfire find v(fire) at=$&ts
-
-    * copy error where phase 1 ends after a fired cycle, read as ph1 starts to fall,
-    * so that the switch's own gate kick is not counted as an error of the copy
-    if pass < 2
-      if fired[k - 1] = 1
-        let before = t1 - 1e-9
-        let edge_start = 0.9 * v(vdd)[0]
-        meas tran phase1_end when v(ph1)=$&edge_start fall=1 td=$&before
-        meas tran copy_at_end find v(vcopy) at=$&phase1_end
-        meas tran vg_at_end find v(vg) at=$&phase1_end
-        let error = abs(copy_at_end - vg_at_end)
-        if error gt copy_error[pass]
-          let copy_error[pass] = error
-        end
-      end
-    end
-    if pass = 0
-      let q[k] = -qcycle * 1e15
-      let f[k] = vfire gt half
-    end
-    if pass = 1
-      let qvg1[k] = -qcycle * 1e15
-    end
-    if pass = 2
-      let qlow[k] = -qcycle * 1e15
-    end
-    let k = k + 1
-  end
-  let pass = pass + 1
-end
-
-* per-cycle charge of the pattern
-let k = 2
-while k < 10
-  let n = k - 1
-  let qk = q[k]
-  echo "q_c$&n = $&qk"
+let section[17] = 2
+let section[18] = 2
+let section[19] = 2
+let k = 25
+while k < cycles
+  let section[k] = 3
   let k = k + 1
 end
 
-* summaries
-let fire_count = 0
-let qsum = 0
-let qmax = -1e9
-let qmin = 1e9
-let qnofire = 0
-let qenlow = 0
+* charge, fire flag and copy error of every cycle
+let q = unitvec(cycles) * 0
+let f = unitvec(cycles) * 0
+let held_error = unitvec(cycles) * 0
+let live_error = unitvec(cycles) * 0
+let vg_end = unitvec(cycles) * 0
+let k = 1
+while k < cycles
+  let t1 = 10.1e-9 + 40e-9 * k
+  let t2 = t1 + 40e-9
+  let ts = t1 + 20e-9
+  meas tran charge_start find v(charge) at=$&t1
+  meas tran charge_end find v(charge) at=$&t2
+  meas tran vfire find v(fire) at=$&ts
+  let q[k] = (charge_end - charge_start) * 1e3
+  let f[k] = vfire gt half
+  let k = k + 1
+end
+
+* copy error where phase 1 ends after a fired cycle, read as ph1 starts to fall so that the
+* switch's own gate kick is not counted; against the held vg and against vg itself
+let k = 2
+while k < cycles
+  if section[k] > 0
+    if f[k - 1] = 1
+      let before = 10.1e-9 + 40e-9 * k - 1e-9
+      let edge_start = 0.9 * v(vdd)[0]
+      meas tran phase1_end when v(ph1)=$&edge_start fall=1 td=$&before
+      meas tran copy_at_end find v(vcopy) at=$&phase1_end
+      meas tran held_at_end find v(xvgcopy.vgf) at=$&phase1_end
+      meas tran vg_at_end find v(vg) at=$&phase1_end
+      let held_error[k] = abs(copy_at_end - held_at_end)
+      let live_error[k] = abs(copy_at_end - vg_at_end)
+      let vg_end[k] = vg_at_end
+    end
+  end
+  let k = k + 1
+end
+
+* OUT over the rest and fire enable sections, inside the integrator window
+let window_start = 10.1e-9 + 40e-9 * 3
+let window_end = 10.1e-9 + 40e-9 * 22
+meas tran out_min_v min v(out) from=$&window_start to=$&window_end
+meas tran out_max_v max v(out) from=$&window_start to=$&window_end
+let out_window_exits = (out_min_v lt 0.56) + (out_max_v gt 1.05)
+echo "out_min_v = $&out_min_v"
+echo "out_max_v = $&out_max_v"
+echo "out_window_exits = $&out_window_exits"
+
+* per-cycle charge of the rest section
+let k = 3
+while k < 17
+  let qk = q[k]
+  let fk = f[k]
+  echo "q_c$&k = $&qk fire $&fk"
+  let k = k + 1
+end
+
+* fire flag against the charge moved, and fire enable
 let mismatch = 0
 let enlow_fires = 0
-let wrong = 0
-let qinj_sum = 0
-let qvg1_sum = 0
-let k = 2
-while k < 16
+let qenlow = 0
+let qnofire = 0
+let k = 1
+while k < cycles
   let qk = q[k]
   let moved = abs(qk) gt 25
-  if moved ne f[k]
-    let mismatch = mismatch + 1
+  if section[k] > 0
+    if moved ne f[k]
+      let mismatch = mismatch + 1
+    end
   end
-  if f[k] ne fired[k]
-    let wrong = wrong + 1
-  end
-  if enabled[k] = 0
+  if section[k] = 2
     if abs(qk) gt qenlow
       let qenlow = abs(qk)
     end
@@ -169,20 +172,8 @@ while k < 16
       let enlow_fires = enlow_fires + 1
     end
   end
-  if f[k] = 1
-    let fire_count = fire_count + 1
-    let qsum = qsum + qk
-    if qk gt qmax
-      let qmax = qk
-    end
-    if qk lt qmin
-      let qmin = qk
-    end
-    let qi = qk - (qk - qlow[k]) * swing[0] / (swing[0] - swing[1])
-    let qinj_sum = qinj_sum + qi
-    let qvg1_sum = qvg1_sum + qvg1[k]
-  else
-    if enabled[k] = 1
+  if section[k] = 1
+    if f[k] = 0
       if abs(qk) gt qnofire
         let qnofire = abs(qk)
       end
@@ -190,84 +181,103 @@ while k < 16
   end
   let k = k + 1
 end
-* packets after a fired cycle against packets after a quiet one, at both vg levels
-let history = unitvec(2) * 0
-let pass = 0
-while pass < 2
-  let after_fired = 0
-  let after_quiet = 0
-  let count_fired = 0
-  let count_quiet = 0
-  let k = 3
-  while k < 16
-    if fired[k] = 1
-      if pass = 0
-        let qk = q[k]
+
+* packets after a fired and after a quiet cycle, at rest (1), and after the surge (3)
+let fired_sum = unitvec(4) * 0
+let fired_count = unitvec(4) * 0
+let quiet_sum = unitvec(4) * 0
+let quiet_count = unitvec(4) * 0
+let copy_error = unitvec(4) * 0
+let copy_live = unitvec(4) * 0
+let vg_level = unitvec(4) * 0
+let qmax = -1e9
+let qmin = 1e9
+let k = 2
+while k < cycles
+  let s = section[k]
+  if (s = 1) | (s = 3)
+    if f[k] = 1
+      if f[k - 1] = 1
+        let fired_sum[s] = fired_sum[s] + q[k]
+        let fired_count[s] = fired_count[s] + 1
       else
-        let qk = qvg1[k]
+        let quiet_sum[s] = quiet_sum[s] + q[k]
+        let quiet_count[s] = quiet_count[s] + 1
       end
-      if fired[k - 1] = 1
-        let after_fired = after_fired + qk
-        let count_fired = count_fired + 1
-      else
-        let after_quiet = after_quiet + qk
-        let count_quiet = count_quiet + 1
+      if s = 1
+        if q[k] gt qmax
+          let qmax = q[k]
+        end
+        if q[k] lt qmin
+          let qmin = q[k]
+        end
       end
     end
-    let k = k + 1
-  end
-  let history[pass] = abs(after_fired / count_fired - after_quiet / count_quiet)
-  let pass = pass + 1
-end
-let q_history_fc = vecmax(history)
-
-* the same two means at vg rest with their signs, from the first fired cycle on, for the
-* channel model
-let after_fired = 0
-let after_quiet = 0
-let count_fired = 0
-let count_quiet = 0
-let k = 2
-while k < 16
-  if fired[k] = 1
-    if fired[k - 1] = 1
-      let after_fired = after_fired + q[k]
-      let count_fired = count_fired + 1
-    else
-      let after_quiet = after_quiet + q[k]
-      let count_quiet = count_quiet + 1
+    if held_error[k] gt copy_error[s]
+      let copy_error[s] = held_error[k]
+    end
+    if live_error[k] gt copy_live[s]
+      let copy_live[s] = live_error[k]
+    end
+    if vg_end[k] gt vg_level[s]
+      let vg_level[s] = vg_end[k]
     end
   end
   let k = k + 1
 end
-let q_after_fired_fc = after_fired / count_fired
-let q_after_quiet_fc = after_quiet / count_quiet
-let vcopy_error_mv = 1e3 * vecmax(copy_error)
-let vcopy_error_vg_high_mv = 1e3 * copy_error[1]
 
-let q_fire_fc = qsum / fire_count
-let q_fire_spread_fc = qmax - qmin
-let q_inj_fc = qinj_sum / fire_count
-let q_fire_vg_high_fc = qvg1_sum / fire_count
-let vcopy_offset_mv = 1e3 * (vcopy_range[2] - 0.55)
-let vcopy_kick_mv = 1e3 * (vcopy_range[1] - vcopy_range[0])
-echo "fire_count = $&fire_count"
-echo "q_fire_fc = $&q_fire_fc"
-echo "q_fire_spread_fc = $&q_fire_spread_fc"
-echo "q_nofire_max_fc = $&qnofire"
+* every mean needs its packets, every cycle after the surge must fire, and OUT must stay in the
+* window: otherwise no figure is printed, so that the rows and the model fail
+let short = out_window_exits
+if fired_count[1] < 2
+  let short = short + 1
+end
+if quiet_count[1] < 2
+  let short = short + 1
+end
+if quiet_count[3] > 0
+  let short = short + 1
+end
+let fired_after_fired_rest = fired_count[1]
+let fired_after_quiet_rest = quiet_count[1]
+let fired_after_surge = fired_count[3]
+echo "fired_after_fired_rest = $&fired_after_fired_rest"
+echo "fired_after_quiet_rest = $&fired_after_quiet_rest"
+echo "fired_after_surge = $&fired_after_surge"
 echo "fire_mismatch = $&mismatch"
-echo "fire_pattern_errors = $&wrong"
-echo "q_fire_en_low_max_fc = $&qenlow"
 echo "fire_en_low_fires = $&enlow_fires"
-echo "q_inj_fc = $&q_inj_fc"
-echo "q_fire_vg_high_fc = $&q_fire_vg_high_fc"
-echo "vcopy_offset_mv = $&vcopy_offset_mv"
-echo "vcopy_kick_mv = $&vcopy_kick_mv"
-echo "vcopy_error_mv = $&vcopy_error_mv"
-echo "vcopy_error_vg_high_mv = $&vcopy_error_vg_high_mv"
-echo "q_history_fc = $&q_history_fc"
-echo "q_after_fired_fc = $&q_after_fired_fc"
-echo "q_after_quiet_fc = $&q_after_quiet_fc"
+echo "q_fire_en_low_max_fc = $&qenlow"
+echo "q_nofire_max_fc = $&qnofire"
+
+if short = 0
+  let q_after_fired_fc = fired_sum[1] / fired_count[1]
+  let q_after_quiet_fc = quiet_sum[1] / quiet_count[1]
+  let q_fire_fc = (fired_sum[1] + quiet_sum[1]) / (fired_count[1] + quiet_count[1])
+  let q_fire_spread_fc = qmax - qmin
+  let q_fire_vg_high_fc = fired_sum[3] / fired_count[3]
+  let q_history_fc = abs(q_after_fired_fc - q_after_quiet_fc)
+  let vcopy_error_mv = 1e3 * copy_error[1]
+  if copy_error[3] gt copy_error[1]
+    let vcopy_error_mv = 1e3 * copy_error[3]
+  end
+  let vcopy_error_rest_mv = 1e3 * copy_error[1]
+  let vcopy_error_vg_high_mv = 1e3 * copy_error[3]
+  let vcopy_vg_rest_mv = 1e3 * copy_live[1]
+  let vg_high_v = vg_level[3]
+  echo "q_fire_fc = $&q_fire_fc"
+  echo "q_fire_spread_fc = $&q_fire_spread_fc"
+  echo "q_after_fired_fc = $&q_after_fired_fc"
+  echo "q_after_quiet_fc = $&q_after_quiet_fc"
+  echo "q_history_fc = $&q_history_fc"
+  echo "q_fire_vg_high_fc = $&q_fire_vg_high_fc"
+  echo "vcopy_error_mv = $&vcopy_error_mv"
+  echo "vcopy_error_rest_mv = $&vcopy_error_rest_mv"
+  echo "vcopy_error_vg_high_mv = $&vcopy_error_vg_high_mv"
+  echo "vcopy_vg_rest_mv = $&vcopy_vg_rest_mv"
+  echo "vg_high_v = $&vg_high_v"
+else
+  echo "error: OUT left the window, or a cycle after the surge was quiet, or too few packets came after a fired or a quiet cycle"
+end
 rusage accept
 shell python3 $ROOT/stepic/cputime.py
 .endc

@@ -21,6 +21,10 @@ rrp rp vrefp 100
 vtian vsense vcopy dc 0 ac 0
 itian 0 vcopy dc 0 ac 0
 
+* the channel's wiring on vg and vcopy; the other lines are not in this bench
+.include $ROOT/spice/stepic_channel.spice
+xwires 0 vg 0 0 0 0 0 0 0 0 0 0 0 0 0 vcopy 0 0 0 0 0 0 0 0 0 stepic_wires
+
 .control
 set num_threads=1
 
