@@ -253,21 +253,50 @@ Comparator (stepic_comparator)
 ------------------------------
 
 A StrongARM latch with an nfet_01v8 input pair (6/0.35 um) evaluates on the rising edge of
-CLK. Identical inverters and a NOR SR latch hold DEC for the cycle. Each input reaches its
-gate through 20 kohm of res_high_po with 50 fF of MIM to VSS, and dummy devices on CLK hand
-back the input pair's channel charge, so the kick at OUT stays small on both edges.
+CLK. Each input reaches its gate through 20 kohm of res_high_po with 50 fF of MIM to VSS, and
+dummy devices on CLK hand back the input pair's channel charge, so the kick at OUT stays small
+on both edges. Only the latch outputs (OUTN_L, OUTP_L) have reset devices. The pair's drains
+charge through the standard-Vt latch NMOS while CLK is low and stay about 0.3 V or more below
+VDD. Two inverters with lvt pull-ups turn the falling output into SET_DEC or CLR_DEC, and a
+latch holds DEC for the cycle. In that latch, SET_DEC (or CLR_DEC) pulls one node down through
+an NMOS and lifts the other through an NMOS follower, and two minimum inverters keep the state
+between decisions.
+
+Every node of the cell stays within 0.1 V of the rails at every corner. The reset devices and
+the pair's turn-on push charge into nodes that sit at VDD, and a fast edge next to a node that
+only a weak device holds pushes that node past a rail. The circuit therefore keeps each such
+node a threshold below VDD or drives it actively (see Design failures: Comparator nodes past the
+rails). The highest nodes are the latch outputs and the inverter outputs beside them, lifted by
+the reset devices as CLK rises and by the losing output's reset as CLK falls. The lowest are TAIL
+and the pair's drains, which the tail device's charge and the input dummies pull below VSS as
+CLK falls after a large overdrive. The decision bench saves every net of the cell and prints the
+worst excursion past each rail, and a net that it cannot find fails the run.
+
+Until it is drawn, the schematic carries a wire load on every net but the supplies, at
+0.1 fF/um of metal1 over the length that the net needs in a cell about 17 um a side. That is
+0.3 to 1.2 fF on each net of the cell and 3 fF on CLK, whose in-cell wiring reaches the tail,
+the reset devices and the input dummies.
 
 =============================== ======== ======== ======== ===========
 Figure (bench)                  tt       ss_cold  ff_hot   Budget
 =============================== ======== ======== ======== ===========
-decision at 1 mV (ns)           0.56     0.87     0.44     1.5
-kickback at OUT (mV)            3.1      3.1      3.0      7
-offset, nominal (mV)            -0.11    -0.13    -0.10
-supply current (uA)             1.7      1.4      2.6
+decision at 1 mV (ns)           0.58     0.82     0.49     1.5
+kickback at OUT (mV)            3.3      3.3      3.5      7
+offset, nominal (mV)            -0.09    -0.13    -0.07
+supply current (uA)             1.6      1.1      2.9
+highest node above VDD (mV)     56       50       59       100
+lowest node below VSS (mV)      57       51       61       100
 =============================== ======== ======== ======== ===========
 
-Five fixed-seed mismatch samples of comparator_offset at tt gave offsets from -3.9 to +4.6 mV
-(sigma 3.4 mV, against a 3 sigma budget of 30 mV).
+The input filter's lag, read in the decision bench, is 7.0 mV at tt. Five fixed-seed mismatch
+samples (``signoff sim signoff/stepic.toml comparator_offset --corner tt --samples 5``) gave
+offsets from -3.8 to +3.9 mV (sigma 3.5 mV, against a 3 sigma budget of 30 mV) and at most
+0.4 mV of hysteresis.
+
+At the nine crossings of the crossed configuration (``signoff sim signoff/stepic_crossed.toml
+comparator_decision --samples 0``) the decision took 0.49 to 0.83 ns, the latest at
+ss_cold_passives_low, with no node more than 62 mV above VDD or 64 mV below VSS. At ss_cold
+CLKD follows CLK by 3.86 ns (packet_timing bench), 3.0 ns after the decision.
 
 Packet subtractor (stepic_packet, stepic_phases, stepic_vgcopy)
 ---------------------------------------------------------------
@@ -507,8 +536,10 @@ packet charge, MIM counted once             42.7         ss_hot_low             
 (packet_charge, fC)
 FIRE against charge moved (packet_charge)   0            every crossing              0
 non-overlap (packet_timing, ns)             0.62         fs_hot_high                 0.5
-comparator decision at 1 mV (comparator_    0.90         fs_cold_low                 1.5
+comparator decision at 1 mV (comparator_    0.83         ss_cold_passives_low        1.5
 decision, ns)
+comparator node past a rail (comparator_    64           sf_hot_high                 100
+decision, mV)
 reset settling of OUT (feedback, ns)        48.4         fs_cold_low                 100
 follower settling to 1 mV (buffer, ns)      9.93         ss_hot_low                  10
 amplifier gain over OUT 0.50 to 1.15 V      45.0         ff_hot_passives_high        60 at

@@ -238,6 +238,16 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
      - The loop bench sets OUT at 0.56, 0.80 and 1.11 V in turn, and phase_margin_deg is the
        worst of the three.
      - row phase_margin at every corner and temperature
+   * - R26
+     - At ff_hot the comparator's latch nodes overshot to 2.13 V every cycle with VDD at
+       1.98 V, across thin-oxide gates.
+     - reliability
+     - The pair's drains lose their reset devices and charge through standard-Vt latch NMOS,
+       the output reset devices have the least width, the inverters after the latch have lvt
+       pull-ups, and the output latch drives both of its nodes at once, so that every node of
+       the comparator stays within 0.1 V of the rails.
+     - rows comparator_above_vdd and comparator_below_vss at every corner, on every net of the
+       cell; tests/test_comparator.py holds the decision bench's list of nets to the schematic
    * - R27
      - The noise row left out the VG copy's noise sampled onto the plate and the hold's kT/C,
        while the datasheet said they were in it.

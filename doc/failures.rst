@@ -456,3 +456,43 @@ the first generator's inverter chains. With reltol 1e-4 the same halving moved D
 at most 0.003 packets at tt, and D at 0.5 ns agreed with the 0.125 ns run at reltol 3e-4 within
 0.003 packets. Every channel transient now uses reltol 1e-4, which costs about 1.2 times the CPU
 of 3e-4 (312 against 258 CPU-s for the transfer bench at tt).
+
+Comparator nodes past the rails
+-------------------------------
+
+The first comparator took its nodes up to 227 mV above VDD and 174 mV below VSS (decision
+bench, 227, 220 and 201 mV above at tt, ss_cold and ff_hot, and 114, 174 and 89 mV below).
+Four mechanisms did it. The reset devices on the pair's drains and on the latch outputs put
+their channel and overlap charge into nodes that sat at VDD as CLK rose, and the pair's own
+channel, forming as the tail fell, drew charge from the drains and lifted them further, 187 to
+218 mV above VDD. The NOR latch's stacked pull-ups left their middle node floating at VDD
+whenever DEC was already low, and CLR_DEC rising lifted it by up to 196 mV. DECB falling fast
+pulled DEC below VSS through the NOR's gate-drain capacitance before DEC rose (116 mV at tt), and
+the latch outputs' fast fall did the same to the inverters after them. The figures after the
+first sentence come from the decision bench's stimulus, run on each schematic in turn.
+
+The first attempt removed the drain reset devices, so that the drains charge through the latch
+NMOS to about a threshold below VDD, and replaced the NOR latch by cross-coupled inverters that
+NMOS pull-downs set and clear against them. With lvt latch NMOS the drains still settled within
+about 80 mV of VDD at ff_hot before the first edge, and the pair's turn-on lifted them 116 mV
+above VDD. A ratioed latch needs weak keepers, and a weak keeper whose input falls fast lets its
+output dip: DECB reached 113 mV and CLR_DEC 103 mV below VSS at ss_cold.
+
+The second attempt made the latch NMOS standard Vt, which keeps the drains at least 0.29 V
+below VDD at ff_hot, and slowed the latch's edges with weaker set devices and keepers. The dips
+grew, because a weaker keeper answers later: DECB went 125 mV below VSS at ss_cold with set
+devices of W 0.5 and keepers of L 0.3, and 138 mV with W 0.42 and L 0.5, where the decision took
+1.51 ns at ss_cold.
+
+The third attempt went back to NOR gates, with the feedback PMOS at the top of each stack. The
+middle node then floats at VDD as DECB rises after a clear, and it was lifted 163 to 211 mV above
+VDD.
+
+The latch now drives both of its nodes at once. SET_DEC pulls DECB down through an NMOS and lifts
+DEC through an NMOS follower, and CLR_DEC does the opposite, so neither node is left to a keeper
+while the other moves, and the keepers are minimum inverters. With standard-Vt pull-ups in the
+inverters that make SET_DEC and CLR_DEC, CLR_DEC still went 81 to 91 mV below VSS at ss_cold
+for several sizes, because the latch output falls faster than the pull-up turns on. Pull-ups
+of lvt devices start sooner and leave 52 mV. With the tail device at W 2 rather than 4, TAIL
+dips 61 mV below VSS at ff_hot where it dipped 75 mV. Every node now stays within 64 mV of the
+rails at the three corners and the nine crossings, and the decision takes 0.82 ns at ss_cold.

@@ -1,4 +1,4 @@
-* stepic comparator: decision delay, DEC level and supply current
+* stepic comparator: decision delay, DEC level, supply current and node excursions
 
 .csparam vhalf={vdd/2}
 
@@ -31,7 +31,9 @@ xlag ramp vth_lag clk_lag dec_lag vdd_lag 0 stepic_comparator
 cdec_lag dec_lag 0 5f
 
 .tran 10p 440n
-.save v(dec) v(clk) i(vsupply) v(ramp) v(xlag.out_g)
+.save v(dec) v(clk) i(vsupply) v(ramp) v(xlag.out_g) v(vdd)
+.save v(xdut.out_g) v(xdut.vth_g) v(xdut.tail) v(xdut.drain_n) v(xdut.drain_p) v(xdut.outn_l)
++ v(xdut.outp_l) v(xdut.set_dec) v(xdut.clr_dec) v(xdut.decb)
 
 .control
 set num_threads=1
@@ -83,6 +85,44 @@ let lag_mv = 1e3 * (lag_a + lag_b) / 2
 let lag_ns = lag_mv / 5
 echo "lag_mv = $&lag_mv"
 echo "lag_ns = $&lag_ns"
+
+* every net of the comparator against its own supply pin, over the whole run
+let above = 0
+let below = 0
+let missing = 0
+set above_node = none
+set below_node = none
+foreach node xdut.out_g xdut.vth_g xdut.tail xdut.drain_n xdut.drain_p xdut.outn_l xdut.outp_l xdut.set_dec xdut.clr_dec xdut.decb dec
+  let points = 0
+  let points = length(v($node))
+  if points = 0
+    echo "node $node not found"
+    let missing = missing + 1
+  else
+    let high = maximum(v($node) - v(vdd))
+    let low = -minimum(v($node))
+    if high > above
+      let above = high
+      set above_node = $node
+    end
+    if low > below
+      let below = low
+      set below_node = $node
+    end
+  end
+end
+
+* a lost node fails the deck rather than reading as inside the rails
+if missing = 0
+  let node_above_mv = 1000 * above
+  let node_below_mv = 1000 * below
+  echo "highest node: $above_node"
+  echo "lowest node: $below_node"
+  echo "node_above_vdd_mv = $&node_above_mv"
+  echo "node_below_vss_mv = $&node_below_mv"
+else
+  echo "error: $&missing comparator nodes not found"
+end
 rusage accept
 shell python3 $ROOT/stepic/cputime.py
 .endc
