@@ -298,6 +298,11 @@ comparator_decision --samples 0``) the decision took 0.49 to 0.83 ns, the latest
 ss_cold_passives_low, with no node more than 62 mV above VDD or 64 mV below VSS. At ss_cold
 CLKD follows CLK by 3.86 ns (packet_timing bench), 3.0 ns after the decision.
 
+A planted fault, comparator_latch_lvt, enters M3 and M4 as nfet_01v8_lvt where nfet_01v8 was
+meant. The drains then settle within about 80 mV of VDD at ff_hot before the first edge, and the
+pair's turn-on lifts them to 157 mV above VDD there, so row comparator_above_vdd fails (a faults
+run of the comparator's rows and that fault alone).
+
 Packet subtractor (stepic_packet, stepic_phases, stepic_vgcopy)
 ---------------------------------------------------------------
 

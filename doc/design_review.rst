@@ -238,6 +238,16 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
      - The loop bench sets OUT at 0.56, 0.80 and 1.11 V in turn, and phase_margin_deg is the
        worst of the three.
      - row phase_margin at every corner and temperature
+   * - R25
+     - The amplifier's planted circuit fault (cascodes at L = 10 um in the schematic) was
+       caught only by LVS, because every bench simulates the drawn amplifier.
+     - a fault class not covered
+     - A second circuit fault is planted in the comparator, an undrawn leaf, whose latch NMOS
+       pair is entered as lvt devices. The cascode slip stays with the amplifier's
+       configuration as an LVS case.
+     - the fault comparator_latch_lvt of the main configuration, caught by row
+       comparator_above_vdd (157 mV at ff_hot in a faults run of the comparator's rows and
+       that fault alone)
    * - R26
      - At ff_hot the comparator's latch nodes overshot to 2.13 V every cycle with VDD at
        1.98 V, across thin-oxide gates.
