@@ -352,10 +352,10 @@ the next phase 1. A hold switch (an nfet_01v8_lvt of 0.84/0.15 um with a standar
 same size, each with a dummy on the opposite phase) joins VG to a 200 fF MIM hold capacitor
 while PH2 is high, so it opens on the same edge as the plate's own VG switch. A two-stage
 follower copies the held level to VCOPY. An lvt PMOS pair (32/1 um, wells on the tail) with a
-10 uA tail drives an NMOS mirror, and an NMOS common-source stage at six times the mirror's
-current density drives VCOPY against a 30 uA PMOS load. Because the output device runs at the
+10 uA tail drives an NMOS mirror, and an NMOS common-source stage nine times the mirror's size
+drives VCOPY against a 45 uA PMOS load (90/1.25 um). Because the output device runs at the
 mirror's own density, the first stage sees equal drain voltages and the copy has no built-in
-offset. A 173 fF Miller capacitor with 8.6 kohm of res_high_po in series sets the loop, and
+offset. A 141 fF Miller capacitor with 8.6 kohm of res_high_po in series sets the loop, and
 50 fF of MIM holds VCOPY through the switch edges. The feedback input (VSENSE) is a port tied to
 VCOPY in the channel, so that the block bench can break the loop there. Bias comes from the
 IBUF line (5 uA, half the follower's diode).
@@ -373,10 +373,11 @@ than the charge it counts. With VPRE equal to the previous packet's VG2, the sec
 the difference between VG at the last and the first packet, which is zero once the channel is
 back at rest. In normal operation VG2 is VG at rest and nothing changes.
 
-The packet bench checks the copy at VG at rest (0.55 V) and at VG after a surge, which is the
-clamp's own source voltage with vdet on its drain and 1.1 uA drawn, plus 50 mV, at most 1.0 V
-(0.90 V at tt, 0.79 V at ss_cold, 0.99 V at ff_hot). VG cannot reach 1.0 V at ss_cold, where the
-copy's input pair would run out of headroom at 1.62 V. The vgcopy bench holds the switch on.
+The packet bench checks the copy on a real virtual ground at rest and after a surge (see
+Packet figures). Its figure is VCOPY against the held level (the hold capacitor's node) where
+phase 1 ends after a fired cycle, which is the level that the plate will take into the next
+packet. The vgcopy bench holds the switch on, and carries the channel's wiring on VG and
+VCOPY.
 
 Figures from the CI run of commit 63e75ce (packet_charge and vgcopy benches), schematic copy
 and phases with the extracted packet, its MIM counted once. The two dc rows at 0.55 and 0.45 V
@@ -412,6 +413,33 @@ time of that edge: 17.1 to 18.8 ns over the corners and temperatures in the CI r
 
 Packet figures
 ~~~~~~~~~~~~~~
+
+The packet deck (benches/blocks/packet_charge.sp) builds the integrator around the packet as the
+channel does: the clamp with the detector's 200 fF, the amplifier with Cfb and the OUT load, the
+comparator, the follower, the phase generator, the VG copy, the packet and the channel's wiring
+between the cells. The comparator chooses the packets. The charge that the packet and the copy
+take from VG passes an ammeter and is integrated by the solver on a capacitor of its own,
+because ``meas integ`` of the current's samples was off by up to 0.1 fC at these steps. The deck
+runs under the channel transients' integration settings with a 0.25 ns step limit.
+
+Its record has three parts. Through cycle 0 the integrator is reset. From cycle 1, 0.8 uA fires
+about two cycles in three and keeps OUT inside the integrator window, and cycles 3 to 16 are
+read. In cycles 17 to 19 FIRE_EN is low, VTH stands above OUT and the detector current is off.
+At edge 22 the channel's surge (100 uA for 100 ns, DET no higher than vdet) saturates the
+amplifier, the clamp then holds VG, and every cycle fires. Cycles 25 to 30 are read there. The
+deck prints OUT's low end (where each ramp ends, just ahead of a clock edge) and its highest
+level over cycles 3 to 21. It prints no packet figure when OUT leaves 0.56 to 1.05 V, when
+fewer than two packets at rest follow a fired or a quiet cycle, or when a cycle after the surge
+is quiet, so every row on the deck then fails. For a few ns after a packet joins VG, OUT dips
+with VG before the amplifier answers, by up to about 25 mV, and that dip is printed apart
+(out_min_v).
+
+q_fired and q_quiet are the means of the packets at rest after a fired and after a quiet cycle,
+packet_history is their difference, and vgcopy_error is the worst of the rest and the surge.
+After the surge VG climbs by about 40 mV over each cycle as DET's charge flows in through the
+clamp, so it is not the level that the plate left. A packet after a quiet cycle there takes
+about 2 fC more than one after a fired cycle (tt), but no cycle is quiet there in the channel,
+because OUT stays below VTH until the surge is counted out.
 
 The figures below come from the CI run of commit 63e75ce (main configuration), with the packet
 cell extracted and its MIM counted once, and the phase generator and VG copy as schematics.
@@ -654,14 +682,15 @@ one. With T the clock period and t_f the delay from the edge to FIRE and phase 2
    FIRE  = DEC and fire_en, from t_f after the edge
    OUT   = OUT + s q / Cfb at t_f, where q = q_fired after a fired cycle, else q_quiet
    u     = (s q / Cfb) exp(-(T - t_f) / tau)
-   RES   = RES_0.8 + g (OUT - u - 0.80 V)
+   RES   = RES_0.8 + g (OUT - u + s idet t_res / Cfb - 0.80 V)
 
 OUT is the integrator output once settled, and u is the part of the last packet's step that is
 still missing at the next edge. The comparator sees OUT through its input filter, so while OUT
 falls it sees a level t_lag earlier. RES is set at the rising edge to its value just ahead of
 the edge. At the falling edge it is set to the value it will have at the end of the cycle with
 the current that holds then, so a read anywhere in the second half of the cycle gives the
-boundary value. While int_reset is high, OUT is held at VCM plus the amplifier's offset and no
+boundary value. RES also trails the detector current by t_res, so a frame whose current steps
+reads a little of the step's charge in the next frame, as the transistors do. While int_reset is high, OUT is held at VCM plus the amplifier's offset and no
 charge is integrated, but FIRE still follows DEC and fire_en as the FIRE latch does.
 
 Every parameter has a design value and is replaced by a plusarg of the same name (for example
@@ -686,6 +715,7 @@ follower_mid_v       RES_0.8    buffer, res_mid_v                            0.6
 vg_load_ff           C_VG       design value                                 300
 vth_v, vcm_v         VTH, VCM   pin values                                   0.80, 0.55
 fire_delay_ns        t_f        design value (CLKD and the FIRE latch)       3.0
+res_lag_ns           t_res      integrator_lag, res_lag_ns
 ==================== ========== ============================================ =========
 
 q_fired and q_quiet are the means of the packets in packet_charge's pattern that follow a fired
@@ -695,10 +725,14 @@ at tt (see Packet layout), and the model's D at 1 uA is about 80 packets, as the
 channel's is. The
 lag is read in comparator_decision on a second comparator, with its own supply, clock and
 threshold, whose OUT falls at 5 mV/ns (1 uA on 200 fF). It is the 20 kohm and 50 fF input
-filter, 7.0 mV at tt. tau takes the ota_step response as one pole. C_VG enters only through
+filter, 7.0 mV at tt. tau takes the ota_step response as one pole. t_res comes from the integrator_lag deck, which
+steps the detector current by 250 nA under the channel's clamp, amplifier, Cfb, comparator and
+follower and finds where straight lines through OUT and RES, well after the step, meet their
+levels ahead of it. OUT trails by VG's own error across the detector's capacitance while OUT
+ramps, and RES by that and the follower's delay (5.3 and 7.0 ns at ff_hot). C_VG enters only through
 the finite gain, where it changes a residue by about 0.1 %, so it keeps its design value.
 
-The model bench (``model``) runs the seven block decks, then the model in one Icarus run: one
+The model bench (``model``) runs the eight block decks, then the model in one Icarus run: one
 start-up of 25 cycles with int_reset high for the first five, then one frame at each of 201
 currents from 10 nA to 1 uA, the current stepping at the frame boundaries. The currents are
 spaced linearly (4.95 nA apart), so that every part of the scale weighs the same in an INL

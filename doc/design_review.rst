@@ -219,6 +219,38 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        and parallel capacitors, several MIMs in either order, garbled and plate-less netlists).
        In the CI run of commit 63e75ce the packet reads 49.9 fC at tt and 42.6 fC at ff_hot, 1 uA
        uses 94 of 100 cycles there, and surge recovery at ff_hot is 1.28 us
+   * - R19
+     - The packet deck held VG with an ideal source, so the model's packet at ff_hot differed
+       from the channel's by most of the model agreement's error there, and the VG copy's rows
+       were read on the same ideal VG.
+     - degrades margin
+     - The packet deck builds the integrator around the packet as the channel does (clamp and
+       detector capacitance, amplifier, Cfb and OUT load, comparator, follower, wiring), drives
+       it with 0.8 uA and a real surge, and reads the charge through the solver's own
+       integral. The model takes its packets from there, and RES's lag behind the detector
+       current from a deck of its own.
+     - row model_agreement at every corner; rows vgcopy_error and packet_history from that
+       deck at every corner and crossing
+   * - R20
+     - In the channel at ss_cold and 1 uA, VCOPY ended phase 1 after a fired cycle 1.8 to
+       2.1 mV from the held VG (budget 2 mV), and packets after a fired cycle differed by 0.10
+       to 0.14 fC from those after a quiet one.
+     - degrades margin
+     - The copy's load runs at 45 uA (90/1.25 um) with a 141 fF Miller capacitor, so it settles
+       from the bottom plate's kick sooner, and its rows are read on the real virtual ground
+       with the wiring estimates.
+     - rows vgcopy_error and packet_history at every corner and crossing, vgcopy_margin
+   * - R21
+     - The VG copy carried no wiring estimates, and no line between cells did except CLKD,
+       while undrawn schematics must be simulated with them.
+     - breaks a requirement of the check
+     - Every internal net of the undrawn phase generator, VG copy and comparator carries an
+       estimate with its reason beside it, and spice/stepic_channel.spice carries one on every
+       line between the cells (stepic_wires, with the length behind each). The follower's and
+       the feedback cell's estimates on RES, VG and OUT moved there, since those are lines
+       between cells.
+     - every channel bench; the packet, vgcopy and integrator_lag decks, which instantiate
+       stepic_wires; the netlists under build/netlists
    * - R23
      - CI took 326 CPU-minutes, about three hours on a 2-core machine, and the transfer bench
        half of it at about 425 time points a clock cycle with the controller cosimulated.
@@ -264,3 +296,12 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
      - figure misread
      - noise_e includes every term that the bench estimates.
      - row noise (stretch)
+   * - R30
+     - A packet deck with the amplifier in place but no detector current lifts OUT by 0.25 V a
+       packet, so its pattern drives OUT out of the window by the third packet and the
+       amplifier saturates.
+     - packet figures misread
+     - The detector current (0.8 uA) and the comparator choose the packets together, so OUT
+       stays inside the window. The deck prints OUT's low end ahead of each clock edge and its
+       highest level, and prints no packet figure when OUT leaves 0.56 to 1.05 V.
+     - every row on the packet deck at every corner and crossing

@@ -496,3 +496,62 @@ for several sizes, because the latch output falls faster than the pull-up turns 
 of lvt devices start sooner and leave 52 mV. With the tail device at W 2 rather than 4, TAIL
 dips 61 mV below VSS at ff_hot where it dipped 75 mV. Every node now stays within 64 mV of the
 rails at the three corners and the nine crossings, and the decision takes 0.82 ns at ss_cold.
+
+Packet charge read from the current's samples
+---------------------------------------------
+
+With VG driven by the integrator, the packet deck first read each cycle's charge with ``meas
+integ`` of the ammeter's current, as the deck with an ideal VG had. At tt the same transient read
+49.811 fC at a 20 ps step, and 49.918 fC under the channel's gear integration at a 0.1 ns step.
+The same cycles integrated by the solver itself, through a current-controlled source into a
+capacitor of its own, read 49.799 and 49.795 fC. The trapezoids through the sampled current do
+not follow the solver's own update across the packet's fast edges, and the error moved with the
+step from 0.01 to 0.1 fC, more than the packet_history budget allows. The deck now reads the
+solver's integral. Step limits of 0.5, 0.25, 0.1 and 0.05 ns then agree within 0.010 fC on the
+packet and 0.0012 fC on packet_history at tt (``signoff sim`` runs of the packet deck at commit
+c60d9e0 and their copies with the step limit changed), and the deck runs at 0.25 ns.
+
+Packets after a quiet cycle at the level that VG keeps after a surge
+--------------------------------------------------------------------
+
+The first version of the packet deck with a real surge set FIRE_EN low for two cycles after it,
+to take packets after a quiet cycle at that level as the ideal-VG deck had. They took 1.98 fC
+more than the packets after a fired cycle at tt. After a surge the amplifier is saturated and
+the clamp holds VG, which climbs by about 40 mV over each cycle as DET's charge flows in, so a
+held level one cycle older is 40 mV below VG when the plate next joins it. In the channel no
+cycle after a surge is quiet until the surge has been counted out, because OUT stays below VTH,
+so the deck reads only packets after a fired cycle there, together with the copy's error.
+packet_history is the difference at rest.
+
+VG copy still settling with a real virtual ground and wire loads
+----------------------------------------------------------------
+
+On the packet deck with VG driven by the integrator and the wiring estimates of every undrawn
+cell and of the lines between cells, VCOPY stood 1.58 mV from the held level where phase 1
+ended after a fired cycle at ss_cold, and 1.86 mV after the surge, against 2 mV. About 2 ns
+into phase 1 the bottom plate's return to VREFP kicks VCOPY by 40 mV, and the copy had 15 ns to
+settle from it. Cutting the Miller capacitor from 173 to 120 fF gave 0.90 and 1.18 mV, but left
+54 degrees of margin at ff_hot against 60. Raising the load from 30 to 45 uA at L = 1 um with a
+141 fF Miller capacitor gave 0.79 and 0.96 mV and 70 degrees, but the short load's current then
+moved with VCOPY, and the copy's dc offset at VG rest grew to 1.46 mV at ff_hot (5.2 mV at
+0.45 V). The same current at L = 1.5 um removed the offset, but its larger drain slowed the
+copy to 1.24 and 1.37 mV. At L = 1.25 um (90/1.25 um) the copy reads 1.06 and 1.16 mV at
+ss_cold with 67 degrees at ff_hot and at most 0.35 mV of dc offset at rest. These figures are
+from ``signoff sim`` runs of the packet and vgcopy decks with the first comparator. With the
+comparator that keeps its nodes inside the rails the worst figure is 1.25 mV at ss_cold and
+0.92 mV over the nine crossings.
+
+Model agreement behind a step of detector current
+-------------------------------------------------
+
+With the packet read by the solver on a real virtual ground, 0.05 to 0.1 fC below the ideal-VG
+deck's figure, model_agreement read 0.136 % FS at tt, 0.129 % at ss_cold and 0.177 % at ff_hot
+(``signoff sim`` runs of the agreement bench), where the CI run of commit 63e75ce had read 0.054,
+0.088 and 0.037 %. The frames at 500 nA and 1 uA start as the bench steps the current, and the
+error grew with the step: at ff_hot D was 0.089 packets low at 500 nA, 0.142 low at 1 uA and
+0.002 at 100 nA, whose frame starts at its own current. Over the 1 uA frame less its first ten
+cycles the channel and the packet deck agreed within 0.03 packets. RES trails the detector
+current, because VG stands a little higher while OUT ramps and that charge waits on the
+detector's capacitance, and the follower adds its own delay. The higher packet of the ideal-VG
+deck had hidden this. The model now takes that lag (res_lag_ns) from the integrator_lag deck,
+7.0 ns at ff_hot, and the agreement there reads 0.077 % FS.

@@ -21,7 +21,7 @@ rdc ofs vg 10g
 
 * detector behind the clamp
 cdet det 0 200f
-xclamp det gate vg 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+xclamp det vg gate 0 stepic_clamp
 vclamp vclampg 0 1.85
 rclamp vclampg gate 1k
 
