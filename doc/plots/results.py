@@ -36,7 +36,7 @@ SOURCES = {
     "agreement": "model and extracted core",
     "logic": "RTL and gate netlist",
     "flow": "routed controller",
-    "packet_charge": "extracted packet, MIM counted once, schematic phases and copy",
+    "packet_charge": "extracted core",
     "packet_timing": "extracted packet, MIM counted once, schematic phases and copy",
     "vgcopy": "schematic copy, extracted packet, MIM counted once",
     "clamp": "extracted clamp",

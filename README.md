@@ -184,7 +184,7 @@ The script recomputes the figures it marks (phase margin, settling time, INL, re
 and fails if they differ from the ones the benches printed, or if a file it needs is missing.
 `make plots PLOT_RUN="DIR ..."` draws from other runs, such as those of `signoff sim`.
 
-The channel transients use gear with reltol 3e-4, a 0.5 ns step limit, KLU and breakpoints
+The channel transients use gear with reltol 1e-4, a 0.5 ns step limit, KLU and breakpoints
 around CLKD, and the settle bench a 20 ps step. Halving the step limit moves D by less than
 0.005 packets (Channel blocks reference, Integration of the channel benches). The frame
 controller runs in Icarus inside the channel in a bench of its own (controller), so the
