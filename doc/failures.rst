@@ -456,3 +456,52 @@ the first generator's inverter chains. With reltol 1e-4 the same halving moved D
 at most 0.003 packets at tt, and D at 0.5 ns agreed with the 0.125 ns run at reltol 3e-4 within
 0.003 packets. Every channel transient now uses reltol 1e-4, which costs about 1.2 times the CPU
 of 3e-4 (312 against 258 CPU-s for the transfer bench at tt).
+
+Surge charge lost while DET is held at vdet
+-------------------------------------------
+
+The surge bench counted less than the charge delivered: 0.70 % FS at ss_cold, 0.46 at tt and,
+at 500 nA, 0.77 at ss_cold (rows surge_charge and surge_charge_high, extracted clamp, amplifier
+and packet, commit 859bf6c). To see where the charge goes, copies of the bench's run decks at
+100 nA (tt, ss_cold, ff_hot) and 500 nA (ss_cold) put
+a zero-volt source at each terminal of the extracted clamp's four fingers, with the wiring
+capacitance left outside, and each source's current fed a 1 pF capacitor, so that the solver
+integrated the terminal charges with its own method. The fingers' DC body currents (impact
+ionisation, GIDL and the junctions) were saved as well, and the rest of the body's charge is
+displacement. Over the record the body takes 19.7 fC at tt, 27.0 at ss_cold and 15.8 at ff_hot,
+and 27.8 at ss_cold and 500 nA. Impact ionisation is all of it but 0.06 to 0.09 fC of junction
+leakage, and GIDL is zero. The gate and the junctions carry tens of fC while DET swings but
+return them, so the gate nets -0.03 fC over the record and the body's displacement 0.05 fC.
+
+============================== ======== ======== ======== ================
+Charge (fC)                    tt       ss_cold  ff_hot   ss_cold, 500 nA
+============================== ======== ======== ======== ================
+body, whole record             19.7     27.0     15.8     27.8
+impact ionisation, surge       14.7     20.3     11.9     18.4
+impact ionisation, recovery    5.0      6.6      3.8      9.0
+body displacement, surge       23.3     23.5     22.4     23.4
+body displacement, recovery    -24.1    -24.2    -23.1    -24.2
+gate, surge                    -45.0    -38.6    -50.9    -38.5
+gate, recovery                 46.1     39.8     52.1     39.6
+============================== ======== ======== ======== ================
+
+Three quarters of the loss falls inside the 100 ns surge itself. DET reaches vdet within 11 ns,
+and for the remaining 90 ns the detector's source supplies what the clamp draws while VG climbs
+and the packets fire: 282 fC at ss_cold with about 4.2 V from drain to source, where 7 % of the
+drain current leaves through the body (19.5 fC). The recovery adds the last quarter, nearly
+all of it in the first 0.2 us, while DET is still more than 3 V above VG. A DC estimate of the body current over the recovery alone
+therefore explains only a quarter of the loss.
+
+The extracted clamp is simulated as four separate 5/1 um devices, and that geometry sits at a
+peak of the kit's body-current fit. At ss_cold, with 4.5 V on the drain and 0.19 uA a finger,
+the body takes 2.4 % of the drain current for 5 um fingers against 0.9 to 1.1 % for fingers
+of 7 um and wider at any length from 1 to 3 um, and 1.0 % for 10 um fingers at L = 1 um (DC
+sweep of one finger). The schematic's single W = 20 um, nf = 4 device is binned by its total
+width and gives less than half the body current of the extraction at the same bias, so the
+schematic cannot judge this loss.
+
+The surge figure itself repeats to about 0.1 % FS at ss_cold. The post integrates
+i(vdetector) with the trapezoidal rule, and through the 90 ns at vdet, where the surge source
+throttles against each packet's kick, that integral fell 4.5 fC short of the solver's own on the
+same run. Two runs of the same circuit, one with the zero-volt sources, whose time points
+differed by 0.06 %, read 0.61 and 0.70 % FS at ss_cold.
