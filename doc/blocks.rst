@@ -13,17 +13,27 @@ schematic or the extracted layout. Figures are run by ``signoff sim signoff/step
 Clamp (stepic_clamp)
 --------------------
 
-A single nfet_g5v0d10v5 of W/L = 20/1 um (four fingers) sits between DET and VG with its
-gate on VCLAMP. In normal operation it is a triode resistance. During a surge the integrator
-saturates, VG rises until the clamp runs out of gate overdrive, and the clamp holds VG near
-VCLAMP less a threshold while the surge charge is stored on the detector capacitance.
+A single nfet_g5v0d10v5 of W/L = 20/0.9 um (two fingers of 10 um) sits between DET and VG
+with its gate on VCLAMP. In normal operation it is a triode resistance. During a surge the
+integrator saturates, VG rises until the clamp runs out of gate overdrive, and the clamp holds
+VG near VCLAMP less a threshold while the surge charge is stored on the detector capacitance.
+
+With 4 to 5 V from drain to source, while DET is held at vdet and during the first 0.2 us of
+the recovery, a few percent of the clamp's drain current leaves through the body as
+impact-ionisation current, and that charge is never counted. The kit's model puts 2.4 % of the
+drain current into the body for fingers of 5 um at ss_cold and 4.5 V, against about 1 % for
+fingers of 7 um and wider, so the fingers are 10 um wide. The length of 0.9 um keeps the gate
+and junction capacitance at the input, and with it the input noise, below that of the earlier
+four 5/1 um fingers (see the design failures). The surge bench then counts the surge charge
+within 0.31 % FS at ss_cold, 0.16 at tt and 0.08 at ff_hot at 100 nA (0.35, 0.15 and 0.16 % FS
+at 500 nA), against 0.70, 0.46 and 0.25 % FS with the four 5/1 um fingers.
 
 =============================== ======== ======== ======== ===============
 Figure (clamp bench)            tt       ss_cold  ff_hot   Budget
 =============================== ======== ======== ======== ===============
-triode resistance (ohm)         1327     1472     1285     2000 at ss_cold
-VG with DET at 5 V, 1 uA (V)    0.852    0.748    0.946
-VG with DET at 5 V, 10 nA (V)   1.037    0.893    1.166    1.2 at ff_hot
+triode resistance (ohm)         1175     1357     1115     2000 at ss_cold
+VG with DET at 5 V, 1 uA (V)    0.856    0.749    0.954
+VG with DET at 5 V, 10 nA (V)   1.038    0.891    1.170    1.2 at ff_hot
 =============================== ======== ======== ======== ===============
 
 The clamp is drawn by the Magic script layout/stepic_clamp.tcl, which places the PDK's
@@ -32,18 +42,19 @@ nfet_g5v0d10v5 cell and draws the straps, labels and ports itself.
 =================== ===========================================================================
 Item                Layout
 =================== ===========================================================================
-device              four fingers of W/L = 5/1 um at a 1.29 um pitch
-drain (DET)         outer and centre diffusion columns, strapped on metal2, port on the left edge
-source (VG)         two inner columns, strapped on metal2, port on the right edge
+device              two fingers of W/L = 10/0.9 um at a 1.19 um pitch
+drain (DET)         the two outer diffusion columns, strapped on metal2, port on the left edge
+source (VG)         centre column, strapped on metal2, port on the right edge
 gate (VCLAMP)       top poly contacts strapped on metal1, port on the top edge
 body (VSS)          p+ guard ring round the device, tied on metal1 on three sides, port on the
                     bottom edge
 thick-oxide marker  one shape over the device and the guard ring, written by Magic
-cell                8.4 x 8.4 um, 70.6 um2 (budget 600 um2)
+cell                5.62 x 13.4 um, 75.3 um2 (budget 600 um2)
 =================== ===========================================================================
 
-VG takes the two inner columns, so it carries the smaller junction (2.9 um2 against 4.35 um2
-on DET), with less leakage and capacitance at the virtual ground. The top side of the guard
+VG takes the centre column, so it carries the smaller junction (2.9 um2 against 5.8 um2 on
+DET), with less leakage and capacitance at the virtual ground. The script takes the finger
+width, length and count as parameters and places every strap from them. The top side of the guard
 ring stays on li1 so that the gate strap can leave the ring on metal1.
 
 .. figure:: stepic_clamp_layout.png

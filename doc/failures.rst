@@ -505,3 +505,28 @@ i(vdetector) with the trapezoidal rule, and through the 90 ns at vdet, where the
 throttles against each packet's kick, that integral fell 4.5 fC short of the solver's own on the
 same run. Two runs of the same circuit, one with the zero-volt sources, whose time points
 differed by 0.06 %, read 0.61 and 0.70 % FS at ss_cold.
+
+Clamp attempt 1: longer fingers raise the input noise
+------------------------------------------------------
+
+The first redesign kept four fingers and W/L = 20 but made them 8/1.6 um, on the plateau of the
+body-current fit. The surge rows fell to 0.19, 0.41 and 0.12 % FS at tt, ss_cold and ff_hot at
+100 nA, and 0.12, 0.36 and 0.19 % FS at 500 nA (surge bench, extracted clamp), with the triode
+resistance at 1528 ohm at ss_cold and VG with DET at 5 V and 10 nA at 1.128 V at ff_hot. The
+gate area grew from 20 to 51 um2, and its channel capacitance, tied to VCLAMP, is input
+capacitance for the amplifier. The noise bench at ff_hot read 930 electrons against 861, the
+amplifier's term 821 against 745 and the clamp's 115 against 96. Fix: keep the gate area and
+widen the fingers instead (next entry).
+
+Clamp attempt 2: wider end diffusions at DET
+---------------------------------------------
+
+Two fingers of 10/1 um keep W, L and the gate area of the four 5/1 um fingers and move the
+device to the plateau of the fit (DC sweep: 1.0 % of the drain current through the body at ss_cold
+and 4.5 V, against 2.4 %). But DET takes the two outer diffusion columns, 5.8 um2 against
+4.35 um2 on the three columns of the four-finger layout, and the noise bench at ff_hot read 862.7
+electrons against 860.8 (clamp term 96.0 against 95.6). Fix: L = 0.9 um, which takes the gate
+area to 18 um2 and the triode resistance down by a tenth. The noise bench then read 859.0
+electrons at ff_hot, with the clamp term at 89.4, and the surge rows 0.16, 0.31 and 0.08 % FS at
+tt, ss_cold and ff_hot at 100 nA and 0.15, 0.35 and 0.16 % FS at 500 nA (surge bench, extracted
+clamp).
