@@ -16,7 +16,14 @@ rfire_en fire_en_src fire_en_pin 1k
 * detector current, 100 nA unless a row asks for another
 .param idet=100n
 idetector 0 det_src {idet}
-vsurge_gate surge_gate 0 pwl(0 0 5030n 0 5031n 1 5131n 1 5132n 0)
+
+* second surge: it starts past the record unless a run sets second_surge, and stop_time must
+* then leave room for its recovery
+.param second_surge=1
+.param stop_time=12.2u
+.csparam stop_time={stop_time}
+vsurge_gate surge_gate 0 pwl(0 0 5030n 0 5031n 1 5131n 1 5132n 0 {second_surge} 0
++ {second_surge + 1n} 1 {second_surge + 101n} 1 {second_surge + 102n} 0)
 bsurge 0 det_src i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) / 0.1))
 vdetector det_src det_pin 0
 cdetector det_pin 0 200f
@@ -29,7 +36,7 @@ cdetector det_pin 0 200f
 .control
 set num_threads=1
 save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
-tran 1n 12.2u 0 $&step_limit
+tran 1n $&stop_time 0 $&step_limit
 let time_points = length(time)
 let cycle_points = time_points * 40n / time[time_points - 1]
 echo "time_points = $&time_points"

@@ -162,15 +162,19 @@ def settle(folder, vdd):
 
 
 def surge(folder, vdd):
+    """Input voltage, recovery and counted charge through one surge or several.
+
+    The reference frame ends before the first surge, recovery is timed from the end of the last
+    one, and the count runs from the reference frame to the end of the record."""
     waves = read(folder / "surge.raw")
     time = vector(waves, "time")
     current = vector(waves, "i(vdetector)")
     vg = vector(waves, "v(xdut.vg)")
     gate = crossings(time, vector(waves, "v(surge_gate)"), 0.5, rising=True)
     gate_end = crossings(time, vector(waves, "v(surge_gate)"), 0.5, rising=False)
-    if len(gate) != 1 or len(gate_end) != 1:
-        raise WaveformError("the surge gate must rise and fall once")
-    surge_start, surge_end = gate[0], gate_end[0]
+    if len(gate) == 0 or len(gate) != len(gate_end) or np.any(gate_end <= gate):
+        raise WaveformError("the surge gate must rise and fall once for each surge")
+    surge_start, surge_end = gate[0], gate_end[-1]
     record = channel_record(waves, vdd)
 
     span = (time >= surge_start) & (time <= surge_end + 2e-6)

@@ -39,7 +39,7 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=30e-9, packet=design.PAC
         stray_fires=(), count_offsets=None):
     """Detector currents per frame; the first frame's current also runs during start-up.
 
-    surge is (start, length, current), added on top of the frame current. In the cycles
+    surge is (start, length, current), or a list of them, added on top of the frame current. In the cycles
     listed in stray_fires, FIRE rises although the comparator's DEC stays low. The controller
     reports each frame's count plus its entry in count_offsets."""
     cycles = start_up_cycles + design.FRAME_CYCLES * len(currents)
@@ -51,8 +51,7 @@ def run(currents, start_up_cycles=25, step=0.5e-9, tail=30e-9, packet=design.PAC
     for frame, value in enumerate(currents):
         start = edges[start_up_cycles + frame * design.FRAME_CYCLES]
         current[time >= start] = value
-    if surge is not None:
-        begin, length, amplitude = surge
+    for begin, length, amplitude in [surge] if isinstance(surge, tuple) else surge or []:
         current[(time >= begin) & (time < begin + length)] += amplitude
 
     # integrate cycle by cycle, with packets landing after each decision

@@ -254,16 +254,18 @@ def test_noise_without_the_copy_run_fails(environment):
         posts.noise(environment, 1.8)
 
 
-def surge_raw(folder, hide_surge=False):
-    begin, length = 5030e-9, 10e-9
-    waves, _ = channel_model.run([100e-9, 100e-9, 100e-9], surge=(begin, length, 100e-6))
+def surge_raw(folder, hide_surge=False, starts=(5030e-9,)):
+    length = 10e-9
+    waves, _ = channel_model.run([100e-9, 100e-9, 100e-9],
+                                 surge=[(begin, length, 100e-6) for begin in starts])
     time = waves["time"]
-    waves["v(surge_gate)"] = ((time >= begin) & (time < begin + length)).astype(float)
+    waves["v(surge_gate)"] = sum(((time >= begin) & (time < begin + length)).astype(float)
+                                 for begin in starts)
     waves["v(xdut.vg)"] = 0.55 + 0.35 * waves["v(surge_gate)"]
     if hide_surge:
         waves["i(vdetector)"] = np.where(waves["v(surge_gate)"] > 0, 100e-9, waves["i(vdetector)"])
     write_raw(folder / "surge.raw", waves)
-    return begin + length
+    return starts[-1] + length
 
 
 def test_surge_on_an_ideal_channel(environment):
@@ -272,6 +274,15 @@ def test_surge_on_an_ideal_channel(environment):
     assert result["vin_max_v"] == pytest.approx(0.90)
     assert result["d_reference"] == pytest.approx(8.0, abs=0.01)
     # an ideal integrator never saturates, so the first window after the surge is already right
+    assert 0 <= result["recovery_us"] < 0.04
+    assert result["charge_error_pct"] < 0.02
+
+
+def test_surge_recovery_is_timed_after_the_last_surge(environment):
+    # windows that start between the surges hold the second one, so timing from the first
+    # would read about 1 us
+    surge_raw(environment, starts=(5030e-9, 6030e-9))
+    result = figures_of(posts.surge(environment, 1.8))
     assert 0 <= result["recovery_us"] < 0.04
     assert result["charge_error_pct"] < 0.02
 
