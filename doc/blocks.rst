@@ -63,7 +63,7 @@ ring stays on li1 so that the gate strap can leave the ring on metal1.
 
 The drawn clamp is signed off on its own by ``signoff run signoff/stepic_clamp.toml``, with
 zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match (one device after
-parallel fingers are merged, four ports) and 10.1 fF of extracted wiring capacitance. Its
+parallel fingers are merged, four ports) and 10.9 fF of extracted wiring capacitance. Its
 row, clamp_guard, steps DET from 0.56 V to vdet through 1 kohm with 200 fF of detector
 capacitance, feeds VCLAMP at 1.85 V through 1 kohm, and loads VG with a 200 fF cap_mim_m3_1
 (standing in for Cfb to OUT, which the amplifier holds) and an nfet_01v8 mirror that sinks
@@ -78,11 +78,11 @@ The figures below come from the extracted layout. The clamp_guard figures are fr
 =================================== ======== ======== ======== ===============
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ===============
-VG with DET stepped to vdet,        1.035    0.890    1.164    1.2
+VG with DET stepped to vdet,        1.036    0.890    1.167    1.2
 10 nA drawn (clamp_guard, V)
-sink current at 40 us               10.50    10.38    10.59
+sink current at 40 us               10.52    10.37    10.57
 (clamp_guard, nA)
-triode resistance (clamp, ohm)      1320     1476     1274     2000 at ss_cold
+triode resistance (clamp, ohm)      1175     1357     1115     2000 at ss_cold
 =================================== ======== ======== ======== ===============
 
 A planted fault, clamp_unstrapped_drain, leaves the right-hand drain column without its via to

@@ -191,7 +191,7 @@ sky130_fd_sc_hd.
 ============== ============ ============ ==================================================
 Block          Area (um2)   Budget       Notes
 ============== ============ ============ ==================================================
-stepic_clamp   70.6         600          four fingers of 5/1 um, p+ guard ring
+stepic_clamp   75.3         600          two fingers of 10/0.9 um, p+ guard ring
 stepic_ota     2130         4000         common-centroid input pair with dummies
 stepic_packet  171          800          one 50 fF MIM plate, no phase line over TOP
 stepic_frame   1983 (cells) none         157 cells on an 80 x 80 um die

@@ -139,7 +139,7 @@ skewed processes, and passives at the opposite extreme.
 
 | Block | Area (um2) | Budget | DRC | LVS | Row on the block alone (extracted) | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| stepic_clamp | 70.6 | 600 | 0 errors | match | VG with DET at 5 V, 10 nA drawn (V, at most 1.2) | 1.035 | 0.890 | 1.164 | `signoff run signoff/stepic_clamp.toml` (CI) |
+| stepic_clamp | 75.3 | 600 | 0 errors | match | VG with DET at 5 V, 10 nA drawn (V, at most 1.2) | 1.036 | 0.890 | 1.167 | `signoff run signoff/stepic_clamp.toml` |
 | stepic_ota | 2130 | 4000 | 0 errors | match | loop phase margin at full load (deg, at least 65) | 75.1 | 74.7 | 75.3 | `signoff run signoff/stepic_ota.toml` (CI) |
 | stepic_packet | 171 | 800 | 0 errors | match | packet charge, MIM counted once (fC, 49 to 51 at tt, at least 42) | 49.9 | 57.8 | 42.6 | `signoff run signoff/stepic.toml` (CI), rows packet_trim and packet_least |
 | stepic_packet | | | | | packet charge on Magic's netlist (fC, 49 to 51 at tt, at least 42) | 52.5 | 60.4 | 45.2 | `signoff run signoff/stepic_packet.toml` (CI) |
