@@ -460,18 +460,18 @@ of 3e-4 (312 against 258 CPU-s for the transfer bench at tt).
 Surge charge lost while DET is held at vdet
 -------------------------------------------
 
-The surge bench counted less than the charge delivered: 0.70 % FS at ss_cold, 0.46 at tt and,
-at 500 nA, 0.77 at ss_cold (rows surge_charge and surge_charge_high, extracted clamp, amplifier
-and packet, commit 859bf6c). To see where the charge goes, copies of the bench's run decks at
-100 nA (tt, ss_cold, ff_hot) and 500 nA (ss_cold) put
-a zero-volt source at each terminal of the extracted clamp's four fingers, with the wiring
-capacitance left outside, and each source's current fed a 1 pF capacitor, so that the solver
-integrated the terminal charges with its own method. The fingers' DC body currents (impact
-ionisation, GIDL and the junctions) were saved as well, and the rest of the body's charge is
-displacement. Over the record the body takes 19.7 fC at tt, 27.0 at ss_cold and 15.8 at ff_hot,
-and 27.8 at ss_cold and 500 nA. Impact ionisation is all of it but 0.06 to 0.09 fC of junction
-leakage, and GIDL is zero. The gate and the junctions carry tens of fC while DET swings but
-return them, so the gate nets -0.03 fC over the record and the body's displacement 0.05 fC.
+The surge bench counted less than the charge delivered: 0.70 % FS at ss_cold, 0.46 at tt and, at
+500 nA, 0.77 at ss_cold (rows surge_charge and surge_charge_high, extracted clamp, amplifier and
+packet, commit 859bf6c). To see where the charge goes, copies of the bench's run decks at 100 nA
+(tt, ss_cold, ff_hot) and 500 nA (ss_cold) put a zero-volt source at each terminal of the
+extracted clamp's four fingers, with the wiring capacitance left outside, and each source's
+current fed a 1 pF capacitor, so that the solver integrated the terminal charges with its own
+method. The fingers' DC body currents (impact ionisation, GIDL and the junctions) were saved as
+well, and the rest of the body's charge is displacement. Over the record the body takes 19.7 fC
+at tt, 27.0 at ss_cold and 15.8 at ff_hot, and 27.8 at ss_cold and 500 nA. Impact ionisation is
+all of it but 0.06 to 0.09 fC of junction leakage, and GIDL is zero. The gate and the junctions
+carry tens of fC while DET swings but return them, so the gate nets -0.03 fC over the record and
+the body's displacement 0.05 fC.
 
 ============================== ======== ======== ======== ================
 Charge (fC)                    tt       ss_cold  ff_hot   ss_cold, 500 nA
@@ -488,23 +488,23 @@ gate, recovery                 46.1     39.8     52.1     39.6
 Three quarters of the loss falls inside the 100 ns surge itself. DET reaches vdet within 11 ns,
 and for the remaining 90 ns the detector's source supplies what the clamp draws while VG climbs
 and the packets fire: 282 fC at ss_cold with about 4.2 V from drain to source, where 7 % of the
-drain current leaves through the body (19.5 fC). The recovery adds the last quarter, nearly
-all of it in the first 0.2 us, while DET is still more than 3 V above VG. A DC estimate of the body current over the recovery alone
-therefore explains only a quarter of the loss.
+drain current leaves through the body (19.5 fC). The recovery adds the last quarter, nearly all
+of it in the first 0.2 us, while DET is still more than 3 V above VG. A DC estimate of the body
+current over the recovery alone therefore explains only a quarter of the loss.
 
 The extracted clamp is simulated as four separate 5/1 um devices, and that geometry sits at a
-peak of the kit's body-current fit. At ss_cold, with 4.5 V on the drain and 0.19 uA a finger,
-the body takes 2.4 % of the drain current for 5 um fingers against 0.9 to 1.1 % for fingers
-of 7 um and wider at any length from 1 to 3 um, and 1.0 % for 10 um fingers at L = 1 um (DC
-sweep of one finger). The schematic's single W = 20 um, nf = 4 device is binned by its total
-width and gives less than half the body current of the extraction at the same bias, so the
-schematic cannot judge this loss.
+peak of the kit's body-current fit. At ss_cold, with 4.5 V on the drain, VCLAMP at 1.85 V and
+the current density of 1.25 uA in a 20/1 um clamp, the body takes 2.4 % of the drain current for
+5/1 um fingers against 0.9 to 1.2 % for fingers of 7 um and wider at any length from 1 to 3 um,
+and 0.9 % for the 10/0.9 um fingers now used (DC sweep of one finger). The schematic's single
+W = 20 um, nf = 4 device is binned by its total width and gives less than half the body current
+of the extraction at the same bias, so the schematic cannot judge this loss.
 
-The surge figure itself repeats to about 0.1 % FS at ss_cold. The post integrates
-i(vdetector) with the trapezoidal rule, and through the 90 ns at vdet, where the surge source
-throttles against each packet's kick, that integral fell 4.5 fC short of the solver's own on the
-same run. Two runs of the same circuit, one with the zero-volt sources, whose time points
-differed by 0.06 %, read 0.61 and 0.70 % FS at ss_cold.
+The surge figure itself repeats to about 0.1 % FS at ss_cold. The post integrates i(vdetector)
+with the trapezoidal rule, and through the 90 ns at vdet, where the surge source throttles
+against each packet's kick, that integral fell 4.5 fC short of the solver's own on the same run.
+Two runs of the same circuit, one with the zero-volt sources, whose time points differed by
+0.06 %, read 0.61 and 0.70 % FS at ss_cold, and 0.36 and 0.25 % FS at ff_hot.
 
 Clamp attempt 1: longer fingers raise the input noise
 ------------------------------------------------------
@@ -522,11 +522,11 @@ Clamp attempt 2: wider end diffusions at DET
 ---------------------------------------------
 
 Two fingers of 10/1 um keep W, L and the gate area of the four 5/1 um fingers and move the
-device to the plateau of the fit (DC sweep: 1.0 % of the drain current through the body at ss_cold
-and 4.5 V, against 2.4 %). But DET takes the two outer diffusion columns, 5.8 um2 against
-4.35 um2 on the three columns of the four-finger layout, and the noise bench at ff_hot read 862.7
-electrons against 860.8 (clamp term 96.0 against 95.6). Fix: L = 0.9 um, which takes the gate
-area to 18 um2 and the triode resistance down by a tenth. The noise bench then read 859.0
-electrons at ff_hot, with the clamp term at 89.4, and the surge rows 0.16, 0.31 and 0.08 % FS at
-tt, ss_cold and ff_hot at 100 nA and 0.15, 0.35 and 0.16 % FS at 500 nA (surge bench, extracted
-clamp).
+device to the plateau of the fit (DC sweep: 1.0 % of the drain current through the body at
+ss_cold and 4.5 V, against 2.4 %). But DET takes the two outer diffusion columns, 5.8 um2
+against 4.35 um2 on the three columns of the four-finger layout, and the noise bench at ff_hot
+read 862.7 electrons against 860.8 (clamp term 96.0 against 95.6). Fix: L = 0.9 um, which takes
+the gate area to 18 um2 and the triode resistance down by a tenth. The noise bench then read
+859.0 electrons at ff_hot, with the clamp term at 89.4, and the surge rows 0.16, 0.31 and
+0.08 % FS at tt, ss_cold and ff_hot at 100 nA and 0.15, 0.35 and 0.16 % FS at 500 nA (surge
+bench, extracted clamp).
