@@ -126,8 +126,10 @@ that starts with `tool:`.
 The project's own configuration adds rows for the block budgets that the design review relies
 on: FIRE against DEC in every cycle of every channel bench, FIRE against the charge moved, FIRE
 with FIRE_EN low, the packet at cap low, the VG copy's loop margin and accuracy, the packet
-after a fired cycle against one after a quiet cycle, the non-overlap, the comparator's decision
-and kickback, the reset switch leakage and the follower's sink. Figures are in the Channel
+after a fired cycle against one after a quiet cycle, the non-overlap, the comparator's decision,
+kickback and nodes inside the rails, the reset switch leakage and the follower's sink. The
+packet's rows come from a deck that builds the integrator around the packet as the channel does,
+with the detector current and the comparator keeping OUT inside its window. Figures are in the Channel
 blocks reference (doc/blocks.rst). Its row controller_count compares the count of the frame
 controller, which runs in Icarus inside the transistor channel in the controller bench, with
 the FIRE samples of its first frame at 1 uA, at every corner.
