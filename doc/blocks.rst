@@ -433,15 +433,16 @@ take from VG passes an ammeter and is integrated by the solver on a capacitor of
 because ``meas integ`` of the current's samples was off by up to 0.1 fC at these steps. The deck
 runs under the channel transients' integration settings with a 0.25 ns step limit.
 
-Its record has three parts. Through cycle 0 the integrator is reset. From cycle 1, 0.8 uA fires
-about two cycles in three and keeps OUT inside the integrator window, and cycles 3 to 16 are
-read. In cycles 17 to 19 FIRE_EN is low, VTH stands above OUT and the detector current is off.
-At edge 22 the channel's surge (100 uA for 100 ns, DET no higher than vdet) saturates the
-amplifier, the clamp then holds VG, and every cycle fires. Cycles 25 to 30 are read there. The
-deck prints OUT's low end (where each ramp ends, just ahead of a clock edge) and its highest
-level over cycles 3 to 21. It prints no packet figure when OUT leaves 0.56 to 1.05 V, when
-fewer than two packets at rest follow a fired or a quiet cycle, or when a cycle after the surge
-is quiet, so every row on the deck then fails. For a few ns after a packet joins VG, OUT dips
+Its record has three parts. Through cycle 0 the integrator is reset. From cycle 1, 0.85 uA fires
+56 to 80 % of the cycles over the MIM's range and keeps OUT inside the integrator window, and
+cycles 3 to 22 are read. In cycles 23 to 25 FIRE_EN is low, VTH stands above OUT and the
+detector current is off. At edge 28 the channel's surge (100 uA for 100 ns, DET no higher than
+vdet) saturates the amplifier, the clamp then holds VG, and every cycle fires. Cycles 31 to 36
+are read there. The deck prints OUT's low end (where each ramp ends, just ahead of a clock edge)
+and its highest level over cycles 3 to 27, and row packet_out_window fails when either leaves
+0.56 to 1.05 V. The deck prints no packet figure when fewer than two packets at rest follow a
+fired or a quiet cycle, or when a cycle after the surge is quiet, so every row on the deck then
+fails. For a few ns after a packet joins VG, OUT dips
 with VG before the amplifier answers, by up to about 25 mV, and that dip is printed apart
 (out_min_v).
 

@@ -226,7 +226,7 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
      - degrades margin
      - The packet deck builds the integrator around the packet as the channel does (clamp and
        detector capacitance, amplifier, Cfb and OUT load, comparator, follower, wiring), drives
-       it with 0.8 uA and a real surge, and reads the charge through the solver's own
+       it with 0.85 uA and a real surge, and reads the charge through the solver's own
        integral. The model takes its packets from there, and RES's lag behind the detector
        current from a deck of its own.
      - row model_agreement at every corner; rows vgcopy_error and packet_history from that
@@ -301,7 +301,8 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        packet, so its pattern drives OUT out of the window by the third packet and the
        amplifier saturates.
      - packet figures misread
-     - The detector current (0.8 uA) and the comparator choose the packets together, so OUT
+     - The detector current (0.85 uA) and the comparator choose the packets together, so OUT
        stays inside the window. The deck prints OUT's low end ahead of each clock edge and its
-       highest level, and prints no packet figure when OUT leaves 0.56 to 1.05 V.
-     - every row on the packet deck at every corner and crossing
+       highest level.
+     - row packet_out_window (OUT inside 0.56 to 1.05 V) at every corner and crossing, and in
+       the packet's own configuration

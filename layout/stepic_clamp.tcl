@@ -4,7 +4,7 @@ units microns
 
 # device, centred in the cell
 set width 10
-set length 0.9
+set length 1
 set fingers 2
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 xm1 w $width l $length nf $fingers guard 1

@@ -44,22 +44,22 @@ rbuf 0 ibuf 10meg
 vclk ck 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
 rclk ck clk 50
 
-* clock edge k at 10 ns + 40 ns k. reset and fire enable low through cycle 0. cycles 17 to 19:
+* clock edge k at 10 ns + 40 ns k. reset and fire enable low through cycle 0. cycles 23 to 25:
 * fire enable low, the threshold above OUT so that DEC is high, and no detector current, so that
-* OUT holds. edge 22 + 5 ns: the surge, after which every cycle fires
+* OUT holds. edge 28 + 5 ns: the surge, after which every cycle fires
 vrst rst_in 0 pwl(0 {vdd} 48n {vdd} 48.2n 0)
 rrst rst_in rst 1k
-ven en_in 0 pwl(0 0 48n 0 48.2n {vdd} 670n {vdd} 670.2n 0 790n 0 790.2n {vdd})
+ven en_in 0 pwl(0 0 48n 0 48.2n {vdd} 910n {vdd} 910.2n 0 1030n 0 1030.2n {vdd})
 ren en_in fire_en 1k
-vth_src vth_in 0 pwl(0 0.8 670n 0.8 670.2n 1.3 790n 1.3 790.2n 0.8)
+vth_src vth_in 0 pwl(0 0.8 910n 0.8 910.2n 1.3 1030n 1.3 1030.2n 0.8)
 rth vth_in vth 100
 
-* detector: 0.8 uA fires about two cycles in three, with packets after fired and after quiet
-* cycles, and keeps OUT between 0.56 and 1.05 V; the surge is the channel's, 100 uA for 100 ns
-* unable to lift DET above vdet
-.param irest=0.8u
-idetector 0 det pwl(0 0 50n 0 50.2n {irest} 690n {irest} 690.2n 0 810n 0 810.2n {irest})
-vsurge_gate surge_gate 0 pwl(0 0 895n 0 896n 1 995n 1 996n 0)
+* detector: 0.85 uA fires 56 to 80 % of the cycles over the MIM's range, so that twenty cycles
+* hold packets after fired and after quiet cycles at every corner, and keeps OUT between 0.56
+* and 1.05 V; the surge is the channel's, 100 uA for 100 ns unable to lift DET above vdet
+.param irest=0.85u
+idetector 0 det pwl(0 0 50n 0 50.2n {irest} 930n {irest} 930.2n 0 1050n 0 1050.2n {irest})
+vsurge_gate surge_gate 0 pwl(0 0 1135n 0 1136n 1 1235n 1 1236n 0)
 bsurge 0 det i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det)) / 0.1))
 cdetector det 0 200f
 
@@ -72,21 +72,21 @@ cdetector det 0 200f
 
 .control
 set num_threads=1
-tran 0.1n 1252n 0 $&step_limit
+tran 0.1n 1492n 0 $&step_limit
 let half = v(vdd)[0] / 2
-let cycles = 31
+let cycles = 37
 
 * sections by cycle: 1 rest, 2 fire enable low, 3 after the surge; 0 not read
 let section = unitvec(cycles) * 0
 let k = 3
-while k < 17
+while k < 23
   let section[k] = 1
   let k = k + 1
 end
-let section[17] = 2
-let section[18] = 2
-let section[19] = 2
-let k = 25
+let section[23] = 2
+let section[24] = 2
+let section[25] = 2
+let k = 31
 while k < cycles
   let section[k] = 3
   let k = k + 1
@@ -135,12 +135,12 @@ end
 * each ramp ends, just ahead of a clock edge. for a few ns after a packet joins VG, OUT dips by
 * up to about 25 mV with VG before the amplifier answers, and that dip is printed apart
 let window_start = 10.1e-9 + 40e-9 * 3
-let window_end = 10.1e-9 + 40e-9 * 22
+let window_end = 10.1e-9 + 40e-9 * 28
 meas tran out_min_v min v(out) from=$&window_start to=$&window_end
 meas tran out_high_v max v(out) from=$&window_start to=$&window_end
 let out_low_v = 10
 let k = 4
-while k < 23
+while k < 29
   let ahead = 10.1e-9 + 40e-9 * k - 0.5e-9
   meas tran out_ahead find v(out) at=$&ahead
   if out_ahead lt out_low_v
@@ -156,7 +156,7 @@ echo "out_window_exits = $&out_window_exits"
 
 * per-cycle charge of the rest section
 let k = 3
-while k < 17
+while k < 23
   let qk = q[k]
   let fk = f[k]
   echo "q_c$&k = $&qk fire $&fk"
@@ -239,9 +239,9 @@ while k < cycles
   let k = k + 1
 end
 
-* every mean needs its packets, every cycle after the surge must fire, and OUT must stay in the
-* window: otherwise no figure is printed, so that the rows and the model fail
-let short = out_window_exits
+* every mean needs its packets, and every cycle after the surge must fire: otherwise no figure
+* is printed, so that the rows and the model fail. OUT leaving its window fails a row of its own
+let short = 0
 if fired_count[1] < 2
   let short = short + 1
 end
@@ -289,7 +289,7 @@ if short = 0
   echo "vcopy_vg_rest_mv = $&vcopy_vg_rest_mv"
   echo "vg_high_v = $&vg_high_v"
 else
-  echo "error: OUT left the window, or a cycle after the surge was quiet, or too few packets came after a fired or a quiet cycle"
+  echo "error: a cycle after the surge was quiet, or too few packets came after a fired or a quiet cycle"
 end
 rusage accept
 shell python3 $ROOT/stepic/cputime.py
