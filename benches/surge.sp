@@ -24,8 +24,15 @@ idetector 0 det_src {idet}
 .csparam stop_time={stop_time}
 vsurge_gate surge_gate 0 pwl(0 0 5030n 0 5031n 1 5131n 1 5132n 0 {second_surge} 0
 + {second_surge + 1n} 1 {second_surge + 101n} 1 {second_surge + 102n} 0)
-bsurge 0 det_src i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) / 0.1))
+bsurge 0 surge_out i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det_pin)) / 0.1))
+vsurge surge_out det_src 0
 vdetector det_src det_pin 0
+
+* the surge's charge, integrated by the solver on 1 pF: trapezoids through the sampled current
+* were off by up to 4.5 fC where the source throttles against each packet's kick
+fsurge 0 surge_charge vsurge 1
+csurge surge_charge 0 1p
+rsurge surge_charge 0 1e12
 cdetector det_pin 0 200f
 
 * integration as in the transfer bench
@@ -35,14 +42,14 @@ cdetector det_pin 0 200f
 
 .control
 set num_threads=1
-save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
+save v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(surge_charge) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
 tran 1n $&stop_time 0 $&step_limit
 let time_points = length(time)
 let cycle_points = time_points * 40n / time[time_points - 1]
 echo "time_points = $&time_points"
 echo "cycle_points = $&cycle_points"
 set filetype=binary
-write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
+write surge.raw v(clk_pin) v(fire_pin) v(res_pin) i(vdetector) v(surge_charge) v(xdut.vg) v(surge_gate) v(xdut.xcore.dec)
 rusage accept
 shell python3 $ROOT/stepic/cputime.py
 .endc

@@ -42,6 +42,17 @@ def charge_between(time, current, start, stop):
     return float(np.interp(stop, time, total) - np.interp(start, time, total))
 
 
+# csurge in benches/surge.sp, on which the solver integrates the surge's current
+SURGE_CHARGE_FARAD = 1e-12
+
+
+def delivered_between(time, steady, surge_charge, start, stop):
+    """Charge into DET: the detector's steady current, and the surge's charge as the solver
+    integrated it."""
+    surge = SURGE_CHARGE_FARAD * (np.interp(stop, time, surge_charge) - np.interp(start, time, surge_charge))
+    return float(steady * (stop - start) + surge)
+
+
 def channel_record(waves, vdd):
     return Record(vector(waves, "time"), vector(waves, "v(clk_pin)"),
                   vector(waves, "v(fire_pin)"), vector(waves, "v(res_pin)"), vdd)
@@ -188,8 +199,10 @@ def surge(folder, vdd):
     if reference_start < START_UP_CYCLES:
         raise WaveformError("no complete frame between start-up and the surge")
     reference, _ = record.result(reference_start, reference_end)
-    reference_charge = charge_between(time, current, record.rising[reference_start],
-                                      record.rising[reference_end])
+    steady = float(current[0])
+    surge_charge = vector(waves, "v(surge_charge)")
+    reference_charge = delivered_between(time, steady, surge_charge, record.rising[reference_start],
+                                         record.rising[reference_end])
 
     starts, results = [], []
     for edge in np.flatnonzero(record.rising > surge_end):
@@ -205,7 +218,8 @@ def surge(folder, vdd):
     # every packet from before the surge to the end of the record against the charge
     last = len(record.rising) - 1
     counted, _ = record.result(reference_end, last)
-    delivered = charge_between(time, current, record.rising[reference_end], record.rising[last])
+    delivered = delivered_between(time, steady, surge_charge, record.rising[reference_end],
+                                  record.rising[last])
     expected = delivered * reference / reference_charge
     charge_error = figures.to_full_scale_pct(abs(counted - expected))
 

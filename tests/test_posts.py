@@ -264,6 +264,10 @@ def surge_raw(folder, hide_surge=False, starts=(5030e-9,)):
     waves["v(xdut.vg)"] = 0.55 + 0.35 * waves["v(surge_gate)"]
     if hide_surge:
         waves["i(vdetector)"] = np.where(waves["v(surge_gate)"] > 0, 100e-9, waves["i(vdetector)"])
+
+    # the deck's solver integral of the surge alone, on its 1 pF
+    surge = waves["i(vdetector)"] - waves["i(vdetector)"][0]
+    waves["v(surge_charge)"] = np.concatenate(([0.0], np.cumsum(np.diff(time) * surge[1:]))) / 1e-12
     write_raw(folder / "surge.raw", waves)
     return starts[-1] + length
 
