@@ -629,3 +629,40 @@ the gate area to 18 um2 and the triode resistance down by a tenth. The noise ben
 859.0 electrons at ff_hot, with the clamp term at 89.4, and the surge rows 0.16, 0.31 and
 0.08 % FS at tt, ss_cold and ff_hot at 100 nA and 0.15, 0.35 and 0.16 % FS at 500 nA (surge
 bench, extracted clamp).
+
+Clamp attempt 3: the short channel at a crossing
+------------------------------------------------
+
+The two 10/0.9 um fingers met every row at the three corners, but in the crossed configuration
+VG with DET at vdet and 10 nA drawn reached 1.2025 V at sf_hot_high against 1.2 V (CI run of
+commit 7454652, extracted clamp). At L = 0.9 um the threshold has already rolled off: on the
+schematic at sf_hot_high the same row read 1.2017 V at 20/0.9 um, 1.1825 V at 20/1, 1.1846 V at
+21/1 and 1.1865 V at 22/1, while the triode resistance at fs_cold_low, the worst crossing, read
+1909, 1816 and 1732 ohm for 20, 21 and 22 um at L = 1 um. Two fingers of 9/1 um left 2137 ohm
+there, over the 2000 ohm limit, and two of 11/1 um raised the noise at ff_hot by 1 %. The clamp
+is now two 10/1 um fingers, the gate area of the first four 5/1 um fingers: 1.183 V at
+sf_hot_high and 1917 ohm at fs_cold_low on the extraction (``signoff sim`` of the crossed clamp
+bench), and the surge rows at 100 and 500 nA stay under 0.44 % FS at the three corners.
+
+Surge charge read from the current's samples
+--------------------------------------------
+
+The surge post took the charge delivered into DET from trapezoids through the sampled
+i(vdetector). While DET is held at vdet the surge source throttles against each packet's kick,
+and that integral differed from the solver's own by up to 4.5 fC a surge, so identical circuits
+read surge figures up to 0.16 % FS apart. The surge deck now integrates the surge source's
+current on a 1 pF capacitor of its own, and the post adds the detector's steady current to it.
+At ss_cold with the 10/1 um clamp the rows moved from 0.381 to 0.383 % FS at 100 nA and from
+0.359 to 0.434 % FS at 500 nA (``signoff sim`` runs of the surge bench before and after).
+
+Packet deck's pattern on the larger packets
+-------------------------------------------
+
+With 0.8 uA and fourteen rest cycles, the packet's own configuration (Magic's netlist, 60.4 fC
+at ss_cold) fired 53 % of the cycles at ss_cold and gave only one packet after a fired cycle, so
+the deck printed no figure (CI run of commit 7454652). Above half the cycles the comparator
+fires twice in a row only as often as the rate exceeds one half, and at the cap-high corners of
+the main configuration the count was two. The deck now runs twenty rest cycles at 0.85 uA,
+which fires 56 to 80 % of the cycles over the MIM's range. At ss_hot_low, where 80 % of the
+cycles fire, the packets after a quiet cycle read 0.07 to 0.09 fC above the others, which
+puts packet_history at 0.089 fC against 0.1 there, where 0.8 uA had read 0.058 fC.
