@@ -504,7 +504,10 @@ The surge figure itself repeats to about 0.1 % FS at ss_cold. The post integrate
 with the trapezoidal rule, and through the 90 ns at vdet, where the surge source throttles
 against each packet's kick, that integral fell 4.5 fC short of the solver's own on the same run.
 Two runs of the same circuit, one with the zero-volt sources, whose time points differed by
-0.06 %, read 0.61 and 0.70 % FS at ss_cold, and 0.36 and 0.25 % FS at ff_hot.
+0.06 %, read 0.61 and 0.70 % FS at ss_cold, and 0.36 and 0.25 % FS at ff_hot. With two surges
+at 900 nA and tt, halving the step limit to 0.25 ns left D over the record within 0.01 packets
+and recovery unchanged, but moved the figure from 0.08 to 0.25 % FS through that integral alone
+(make surge_twice against the same run with step_limit=0.25n, commit ba08a1c).
 
 Clamp attempt 1: longer fingers raise the input noise
 ------------------------------------------------------
