@@ -13,7 +13,7 @@ schematic or the extracted layout. Figures are run by ``signoff sim signoff/step
 Clamp (stepic_clamp)
 --------------------
 
-A single nfet_g5v0d10v5 of W/L = 20/0.9 um (two fingers of 10 um) sits between DET and VG
+A single nfet_g5v0d10v5 of W/L = 20/1 um (two fingers of 10 um) sits between DET and VG
 with its gate on VCLAMP. In normal operation it is a triode resistance. During a surge the
 integrator saturates, VG rises until the clamp runs out of gate overdrive, and the clamp holds
 VG near VCLAMP less a threshold while the surge charge is stored on the detector capacitance.
@@ -22,18 +22,19 @@ With 4 to 5 V from drain to source, while DET is held at vdet and during the fir
 the recovery, a few percent of the clamp's drain current leaves through the body as
 impact-ionisation current, and that charge is never counted. The kit's model puts 2.4 % of the
 drain current into the body for fingers of 5 um at ss_cold and 4.5 V, against about 1 % for
-fingers of 7 um and wider, so the fingers are 10 um wide. The length of 0.9 um keeps the gate
-and junction capacitance at the input, and with it the input noise, below that of the earlier
-four 5/1 um fingers (see the design failures). The surge bench then counts the surge charge
-within 0.31 % FS at ss_cold, 0.16 at tt and 0.08 at ff_hot at 100 nA (0.35, 0.15 and 0.16 % FS
-at 500 nA), against 0.70, 0.46 and 0.25 % FS with the four 5/1 um fingers.
+fingers of 7 um and wider, so the fingers are 10 um wide. The length of 1 um keeps the gate
+area of the earlier four 5/1 um fingers, and with it the input noise, and holds VG with DET at
+vdet under 1.2 V at sf_hot_high, where the threshold's roll-off at 0.9 um did not (see the
+design failures). In the CI run of commit c67382b the surge bench counts the surge charge within
+0.38 % FS at ss_cold, 0.16 at tt and 0.06 at ff_hot at 100 nA (0.43, 0.14 and 0.19 % FS at
+500 nA), against 0.70, 0.46 and 0.25 % FS with the four 5/1 um fingers.
 
 =============================== ======== ======== ======== ===============
 Figure (clamp bench)            tt       ss_cold  ff_hot   Budget
 =============================== ======== ======== ======== ===============
-triode resistance (ohm)         1175     1357     1115     2000 at ss_cold
-VG with DET at 5 V, 1 uA (V)    0.856    0.749    0.954
-VG with DET at 5 V, 10 nA (V)   1.038    0.891    1.170    1.2 at ff_hot
+triode resistance (ohm)         1319     1481     1276     2000 at ss_cold
+VG with DET at 5 V, 1 uA (V)    0.844    0.741    0.937
+VG with DET at 5 V, 10 nA (V)   1.025    0.883    1.152    1.2 at ff_hot
 =============================== ======== ======== ======== ===============
 
 The clamp is drawn by the Magic script layout/stepic_clamp.tcl, which places the PDK's
@@ -42,14 +43,14 @@ nfet_g5v0d10v5 cell and draws the straps, labels and ports itself.
 =================== ===========================================================================
 Item                Layout
 =================== ===========================================================================
-device              two fingers of W/L = 10/0.9 um at a 1.19 um pitch
+device              two fingers of W/L = 10/1 um at a 1.29 um pitch
 drain (DET)         the two outer diffusion columns, strapped on metal2, port on the left edge
 source (VG)         centre column, strapped on metal2, port on the right edge
 gate (VCLAMP)       top poly contacts strapped on metal1, port on the top edge
 body (VSS)          p+ guard ring round the device, tied on metal1 on three sides, port on the
                     bottom edge
 thick-oxide marker  one shape over the device and the guard ring, written by Magic
-cell                5.62 x 13.4 um, 75.3 um2 (budget 600 um2)
+cell                5.82 x 13.4 um, 78.0 um2 (budget 600 um2)
 =================== ===========================================================================
 
 VG takes the centre column, so it carries the smaller junction (2.9 um2 against 5.8 um2 on
@@ -63,7 +64,7 @@ ring stays on li1 so that the gate strap can leave the ring on metal1.
 
 The drawn clamp is signed off on its own by ``signoff run signoff/stepic_clamp.toml``, with
 zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match (one device after
-parallel fingers are merged, four ports) and 10.9 fF of extracted wiring capacitance. Its
+parallel fingers are merged, four ports) and 11.1 fF of extracted wiring capacitance. Its
 row, clamp_guard, steps DET from 0.56 V to vdet through 1 kohm with 200 fF of detector
 capacitance, feeds VCLAMP at 1.85 V through 1 kohm, and loads VG with a 200 fF cap_mim_m3_1
 (standing in for Cfb to OUT, which the amplifier holds) and an nfet_01v8 mirror that sinks
@@ -71,18 +72,18 @@ about 10 nA. The figure is the highest VG over 40 us, by which time VG has settl
 the sink the clamp would sit deep in subthreshold and VG would climb past 1.3 V, which never
 happens in the channel because the packets remove the detector current from VG.
 
-The figures below come from the extracted layout. The clamp_guard figures are from that
-``signoff run``, and the triode resistance from ``signoff sim signoff/stepic_clamp.toml clamp
---corner CORNER``.
+The figures below come from the extracted layout. The clamp_guard figures are from the CI run
+of commit c67382b, and the triode resistance from ``signoff sim signoff/stepic_clamp.toml clamp
+--corner CORNER`` on the same layout.
 
 =================================== ======== ======== ======== ===============
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ===============
-VG with DET stepped to vdet,        1.036    0.890    1.167    1.2
+VG with DET stepped to vdet,        1.023    0.882    1.149    1.2
 10 nA drawn (clamp_guard, V)
-sink current at 40 us               10.52    10.37    10.57
+sink current at 40 us               10.49    10.36    10.56
 (clamp_guard, nA)
-triode resistance (clamp, ohm)      1175     1357     1115     2000 at ss_cold
+triode resistance (clamp, ohm)      1319     1481     1276     2000 at ss_cold
 =================================== ======== ======== ======== ===============
 
 A planted fault, clamp_unstrapped_drain, leaves the right-hand drain column without its via to
@@ -173,9 +174,13 @@ electrons. The design that meets every other row is the one drawn.
 
 The table above predates the held VG copy. With the hold, the copy's input no longer sits on VG
 in phase 1. The row's figure holds every term that the bench estimates, and the CI run of
-commit 63e75ce (extracted core) reads 701, 554 and 861 electrons at tt, ss_cold and ff_hot. Of
-that, the copy's sampled term with the hold's kT/C is 210, 191 and 237 electrons, mostly the
-noise of its output stage and mirror at VCOPY (M8, M7, M6 and M9).
+commit c67382b (extracted core) reads 710, 563 and 872 electrons at tt, ss_cold and ff_hot. Of
+that, the copy's sampled term with the hold's kT/C is 233, 210 and 263 electrons, mostly the
+noise of its output stage and mirror at VCOPY (M8, M7, M6 and M9). The copy's 45 uA load, which
+lets it settle within its budget on a real virtual ground, raised that term from 237 to 263
+electrons at ff_hot, and the amplifier's term rose from 745 to 750 with the wiring estimates on
+VG and OUT, which takes the row from 861 (CI run of commit 63e75ce) to 872 electrons at ff_hot.
+The clamp's own term is 96 electrons there, as with the first four 5/1 um fingers.
 
 Layout
 ~~~~~~
@@ -390,37 +395,44 @@ phase 1 ends after a fired cycle, which is the level that the plate will take in
 packet. The vgcopy bench holds the switch on, and carries the channel's wiring on VG and
 VCOPY.
 
-Figures from the CI run of commit 63e75ce (packet_charge and vgcopy benches), schematic copy
-and phases with the extracted packet, its MIM counted once. The two dc rows at 0.55 and 0.45 V
-come from an earlier ``signoff sim signoff/stepic.toml vgcopy`` run, before the MIM was counted
-once:
+Figures from the CI run of commit c67382b (packet_charge and vgcopy benches), schematic copy,
+phase generator and comparator with the extracted clamp, amplifier and packet, its MIM counted
+once, and the wiring estimates:
 
 ========================================== ======== ======== ======== ===============
 Figure (bench)                             tt       ss_cold  ff_hot   Budget
 ========================================== ======== ======== ======== ===============
-loop phase margin, plate as load (vgcopy,  79.8     88.8     71.5     60
+loop phase margin, plate as load (vgcopy,  73.4     81.8     65.7     60
 deg)
-loop unity gain (vgcopy, MHz)              62.3     67.0     59.1
-dc gain (vgcopy, dB)                       71.5     73.6     63.8
-VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.21     0.15     0.56
-VCOPY less VG at 0.45 V, dc (vgcopy, mV)   0.34     0.18     2.08
-VCOPY less VG where phase 1 ends after a   0.50     1.47     0.36     2
-fired cycle (packet_charge, mV)
-packet after a fired cycle less one after  0.024    0.062    0.005    0.1
+loop unity gain (vgcopy, MHz)              74.3     80.8     69.7
+dc gain (vgcopy, dB)                       71.3     73.5     63.3
+VCOPY less VG at 0.55 V, dc (vgcopy, mV)   0.23     0.15     0.64
+VCOPY less VG at 0.45 V, dc (vgcopy, mV)   0.36     0.18     2.36
+VCOPY less the held VG where phase 1 ends  0.49     1.10     0.17     2
+after a fired cycle, at rest
+(packet_charge, mV)
+the same after the surge (packet_charge,   0.56     1.24     0.61     2
+mV)
+packet after a fired cycle less one after  0.024    0.008    0.052    0.1
 a quiet cycle (packet_charge, fC)
-supply current with the bias follower      71       62       73
+supply current with the bias follower      85       76       89
 (vgcopy, uA)
 ========================================== ======== ======== ======== ===============
 
+The worst copy error is 1.24 mV at ss_cold (0.76 mV inside its budget), and the worst packet
+difference 0.052 fC at ff_hot. Over the nine crossings of the same run they are 0.91 mV at
+fs_hot_high and 0.088 fC at ss_hot_low, where 80 % of the rest cycles fire, and the loop keeps
+61.8 degrees at ss_hot_low.
+
 VG rests at VCM (0.55 V) and is back there when the plate leaves it, so 0.45 V is never a held
-level in normal operation; at ff_hot the load's output conductance moves the copy 2.1 mV there.
+level in normal operation; at ff_hot the load's output conductance moves the copy 2.4 mV there.
 
 The hold capacitor and the copy's input pair sit on VG through the switch during phase 2. They
 deepen VG's load, so the packet's dip at VG falls from 73 to 57 mV and VG takes 15 ns rather than
 11 ns to come within 5 mV at tt (settle bench). When the switches open at the end of phase 2 they
 kick VG by about 3 mV for a moment, which takes it past the 5 mV band, so vg_settle now reads the
-time of that edge: 17.1 to 18.8 ns over the corners and temperatures in the CI run of commit
-63e75ce, against 35 ns (12.8 to 15.0 ns before the hold).
+time of that edge: at most 18.5 ns over the corners and temperatures in the CI run of commit
+c67382b, against 35 ns (12.8 to 15.0 ns before the hold).
 
 Packet figures
 ~~~~~~~~~~~~~~
@@ -442,9 +454,10 @@ are read there. The deck prints OUT's low end (where each ramp ends, just ahead 
 and its highest level over cycles 3 to 27, and row packet_out_window fails when either leaves
 0.56 to 1.05 V. The deck prints no packet figure when fewer than two packets at rest follow a
 fired or a quiet cycle, or when a cycle after the surge is quiet, so every row on the deck then
-fails. For a few ns after a packet joins VG, OUT dips
-with VG before the amplifier answers, by up to about 25 mV, and that dip is printed apart
-(out_min_v).
+fails. OUT goes on falling until the packet joins VG a few ns after the edge, and then dips
+with VG before the amplifier answers, so its lowest level over the record (out_min_v, printed
+apart) lies up to 66 mV below the low end (0.574 V at tt, 0.588 V at ss_cold and 0.582 V at
+ff_hot in the CI run of commit c67382b, where the low end reads 0.635, 0.654 and 0.640 V).
 
 q_fired and q_quiet are the means of the packets at rest after a fired and after a quiet cycle,
 packet_history is their difference, and vgcopy_error is the worst of the rest and the surge.
@@ -453,30 +466,38 @@ clamp, so it is not the level that the plate left. A packet after a quiet cycle 
 about 2 fC more than one after a fired cycle (tt), but no cycle is quiet there in the channel,
 because OUT stays below VTH until the surge is counted out.
 
-The figures below come from the CI run of commit 63e75ce (main configuration), with the packet
-cell extracted and its MIM counted once, and the phase generator and VG copy as schematics.
-VREFP is set once to 1.000 V, which gives 49.9 fC at tt. Magic's netlist, in the packet's own
-configuration, reads 52.5 fC there (see Packet layout).
+The figures below come from the CI run of commit c67382b (main configuration), the extracted
+core with the packet's MIM counted once. VREFP is set once to 1.000 V, which gives 49.8 fC at tt.
+Magic's netlist, in the packet's own configuration, reads 52.4 fC there (see Packet layout).
 
 =================================== ======== ======== ======== ==========================
 Figure (bench)                      tt       ss_cold  ff_hot   Budget
 =================================== ======== ======== ======== ==========================
-packet charge (fC)                  49.86    57.83    42.56    50 within 2 % at tt,
+packet charge (fC)                  49.80    57.69    42.51    50 within 2 % at tt,
                                                                42 at ff_hot
-packet charge at VG after a surge   49.75    57.62    42.31    same as at rest
+packet after a fired cycle (fC)     49.79    57.68    42.49
+packet after a quiet cycle (fC)     49.81    57.69    42.55
+packet after the surge (fC)         49.65    57.87    42.24    same as at rest
+VG after the surge, where phase 1   0.874    0.765    0.974
+ends (V)
+spread of packets at rest (fC)      0.054    0.116    0.091    same every packet
+largest charge of a quiet cycle     0.028    0.031    0.029
 (fC)
-spread of fired packets (fC)        0.036    0.066    0.015    same every packet
-largest no-fire charge (fC)         0.0033   0.0003   0.0027
 FIRE against charge moved, errors   0        0        0        0
 FIRE with FIRE_EN low               0        0        0        0
-charge injection into VG (fC)       -0.067   -0.119   -0.245   1
-CLKD after CLK (packet_timing, ns)  2.79     3.86     2.12     0.5 after the decision
-non-overlap, 1 to 2 (ns)            0.88     1.44     0.62     0.5 at ff_hot
-non-overlap, 2 to 1 (ns)            0.91     1.68     0.59     0.5 at ff_hot
-supply current with the bias        74       70       77
+OUT's low end and highest level     0.635,   0.654,   0.640,   0.56 to 1.05
+(V)                                 0.930    0.944    0.910
+CLKD after CLK (packet_timing, ns)  3.03     4.15     2.39     0.5 after the decision
+non-overlap, 1 to 2 (ns)            0.89     1.46     0.62     0.5 at ff_hot
+non-overlap, 2 to 1 (ns)            1.01     1.74     0.70     0.5 at ff_hot
+supply current with the bias        88       84       93
 follower, no packet (packet_timing,
 uA)
 =================================== ======== ======== ======== ==========================
+
+The packets after the surge differ from those at rest by 0.15 to 0.27 fC, because VG stands
+0.2 to 0.4 V higher there and the switches' charge changes with it. Each of them is counted in
+the surge rows. CLKD comes 2.65 ns after the decision at ss_cold (0.89 ns at ff_hot).
 
 Packet layout
 ~~~~~~~~~~~~~
@@ -511,9 +532,10 @@ VSS                 east rail              metal2
 ``signoff run signoff/stepic_packet.toml`` finds no DRC error (the KLayout deck and Magic's full
 rules) and an LVS match (Magic and netgen), and its capacitance-only extraction holds 20.9 fF of
 wiring capacitance. The same configuration runs the packet_charge bench with the extracted packet
-and with the phase generator, the VG copy, the follower and the clamp as schematics.
+and every other cell of the deck as its schematic.
 
-On Magic's netlist the packet misses the 49 to 51 fC of packet_trim at tt (52.6 fC). Magic's
+On Magic's netlist the packet misses the 49 to 51 fC of packet_trim at tt (52.4 fC in the CI run
+of commit c67382b). Magic's
 extraction with the PDK's rules puts 2.59 fF from TOP to BOT in parallel with the MIM device,
 because it counts the metal4 contact plate over the bottom plate's metal3 as wiring overlap
 (84 aF/um2 over the plate, plus fringe). The capm between them is TOP itself, and the MIM
@@ -570,17 +592,18 @@ CI runs it.
 =========================================== ============ =========================== =========
 Figure (bench)                              Worst        Where                       Budget
 =========================================== ============ =========================== =========
-clamp triode resistance (clamp, ohm)        1888         fs_cold_low                 2000
-VG with DET at vdet, 10 nA drawn (clamp, V) 1.1995       sf_hot_high                 1.2
-VG copy loop phase margin (vgcopy, deg)     67.3         ss_hot_low                  60
-VCOPY less VG where phase 1 ends            0.74         ff_hot_low                  2
+clamp triode resistance (clamp, ohm)        1917         fs_cold_low                 2000
+VG with DET at vdet, 10 nA drawn (clamp, V) 1.183        sf_hot_high                 1.2
+VG copy loop phase margin (vgcopy, deg)     61.8         ss_hot_low                  60
+VCOPY less the held VG where phase 1 ends   0.91         fs_hot_high                 2
 (packet_charge, mV)
-packet after a fired cycle less one after   0.082        sf_cold_low                 0.1
+packet after a fired cycle less one after   0.088        ss_hot_low                  0.1
 a quiet cycle (packet_charge, fC)
-packet charge, MIM counted once             42.7         ss_hot_low                  42
+packet charge, MIM counted once             42.56        ss_hot_low                  42
 (packet_charge, fC)
+OUT's low end in the packet deck (V)        0.625        ss_hot_low                  0.56
 FIRE against charge moved (packet_charge)   0            every crossing              0
-non-overlap (packet_timing, ns)             0.62         fs_hot_high                 0.5
+non-overlap (packet_timing, ns)             0.61         fs_hot_high                 0.5
 comparator decision at 1 mV (comparator_    0.83         ss_cold_passives_low        1.5
 decision, ns)
 comparator node past a rail (comparator_    64           sf_hot_high                 100
@@ -593,9 +616,9 @@ amplifier phase margin with 40 fF at OUT    65.6         sf_cold_low            
 (ota_loop, schematic, deg)
 =========================================== ============ =========================== =========
 
-No block stopped working at a crossing. The VG copy's, the packet's and the phase generator's
-figures above come from the CI run of commit 63e75ce (crossed configuration), with the
-48-device phase generator and the packet's MIM counted once. Two of the copy's rows had missed
+No block stopped working at a crossing. The clamp's, the VG copy's, the packet's, the phase
+generator's and the comparator's figures above come from the CI run of commit c67382b (crossed
+configuration), with the packet deck on a real virtual ground and the wiring estimates. Two of the copy's rows had missed
 at crossings on the way to its final design (Design failures: Held copy slow at high VG at a
 crossing; Load of the VG copy riding on its bias line). The amplifier's gain falls at the ends of the 0.50 to
 1.15 V window away from the locked corners: to 45 dB at OUT = 0.50 V at ff_hot_passives_high,
@@ -613,13 +636,13 @@ latch most (``signoff sim signoff/stepic_crossed.toml transfer --corner CORNER -
 Crossing               frame error  INL (% FS)  cycles with FIRE unlike DEC
                        (% FS)
 ====================== ============ =========== ============================
-sf_cold_low            0.023        0.025       0
+sf_cold_low            0.015        0.015       0
 ff_hot_low             0.069        0.070       0
 ff_hot_passives_high   0.060        0.084       0
 ====================== ============ =========== ============================
 
-The sf_cold_low figures come from the CI run of commit 63e75ce (crossed configuration), with
-the 48-device phase generator, the packet's MIM counted once and reltol 1e-4 (see Integration of
+The sf_cold_low figures come from the CI run of commit c67382b (crossed configuration), with
+the 48-device phase generator, the packet's MIM counted once, the wiring estimates and reltol 1e-4 (see Integration of
 the channel benches). ff_hot_low and ff_hot_passives_high were run before the breakpoints, the
 tolerance, the held VG copy and the present phase generator, and were not run again. The crossed configuration holds fire_dec_transfer and inl at
 sf_cold_low.
@@ -708,40 +731,42 @@ charge is integrated, but FIRE still follows DEC and fire_en as the FIRE latch d
 Every parameter has a design value and is replaced by a plusarg of the same name (for example
 ``+packet_fired_fc=49.881``). The model and agreement benches take them from the block decks,
 run at the same corner within the same command. The tt column comes from the CI run of commit
-63e75ce.
+c67382b.
 
 ==================== ========== ============================================ =========
 Plusarg              Symbol     Source (bench, figure)                       tt
 ==================== ========== ============================================ =========
-packet_fired_fc      q_fired    packet_charge, q_after_fired_fc              49.881
-packet_quiet_fc      q_quiet    packet_charge, q_after_quiet_fc              49.854
+packet_fired_fc      q_fired    packet_charge, q_after_fired_fc              49.790
+packet_quiet_fc      q_quiet    packet_charge, q_after_quiet_fc              49.814
 cfb_ff               Cfb        feedback, cfb_ff (OUT to VG at 1 MHz)        200.0
 leakage_na           I_leak     feedback, leak_vg_na (into VG, signed)       -0.0006
 ota_gain_db          A          ota_loop, dc_gain_db                         70.74
 ota_offset_mv        (VG level) ota_loop, offset_mv                          0.018
-settle_tau_ns        tau        ota_step, vg_settle_ns / ln(vg_jump_mv / 5)  4.52
-comparator_offset_mv V_os       comparator_offset, offset_mv                 -0.115
-comparator_lag_ns    t_lag      comparator_decision, lag_ns                  1.397
+settle_tau_ns        tau        ota_step, vg_settle_ns / ln(vg_jump_mv / 5)  4.47
+comparator_offset_mv V_os       comparator_offset, offset_mv                 -0.095
+comparator_lag_ns    t_lag      comparator_decision, lag_ns                  1.408
 follower_gain        g          buffer, gain_mid                             0.8377
 follower_mid_v       RES_0.8    buffer, res_mid_v                            0.6622
 vg_load_ff           C_VG       design value                                 300
 vth_v, vcm_v         VTH, VCM   pin values                                   0.80, 0.55
 fire_delay_ns        t_f        design value (CLKD and the FIRE latch)       3.0
-res_lag_ns           t_res      integrator_lag, res_lag_ns
+res_lag_ns           t_res      integrator_lag, res_lag_ns                   6.11
 ==================== ========== ============================================ =========
 
 q_fired and q_quiet are the means of the packets in packet_charge's pattern that follow a fired
-cycle and a quiet cycle, with VG at rest. Weighted by their counts they give q_fire_fc. Because
-the deck runs the same extracted packet as the channel, its MIM counted once, both read 49.9 fC
-at tt (see Packet layout), and the model's D at 1 uA is about 80 packets, as the transistor
-channel's is. The
+cycle and a quiet cycle, with VG at rest on the real virtual ground of the packet deck.
+Weighted by their counts they give q_fire_fc. Because the deck runs the same cells as the
+channel, the packet's MIM counted once, both read 49.8 fC at tt (see Packet layout), and the
+model's D at 1 uA is about 80 packets, as the transistor channel's is. The comparator's
 lag is read in comparator_decision on a second comparator, with its own supply, clock and
 threshold, whose OUT falls at 5 mV/ns (1 uA on 200 fF). It is the 20 kohm and 50 fF input
-filter, 7.0 mV at tt. tau takes the ota_step response as one pole. t_res comes from the integrator_lag deck, which
+filter, 7.0 mV at tt. tau takes the ota_step response as one pole. t_res comes from the
+integrator_lag deck, which
 steps the detector current by 250 nA under the channel's clamp, amplifier, Cfb, comparator and
 follower and finds where straight lines through OUT and RES, well after the step, meet their
 levels ahead of it. OUT trails by VG's own error across the detector's capacitance while OUT
-ramps, and RES by that and the follower's delay (5.3 and 7.0 ns at ff_hot). C_VG enters only through
+ramps, and RES by that and the follower's delay (5.0 and 6.7 ns at ff_hot, 4.6 and 6.1 ns at
+tt). C_VG enters only through
 the finite gain, where it changes a residue by about 0.1 %, so it keeps its design value.
 
 The model bench (``model``) runs the eight block decks, then the model in one Icarus run: one
@@ -759,39 +784,48 @@ Both benches are ``python3 -m stepic.model sweep`` and ``agreement``, and each r
 block decks afresh.
 
 The model's INL comes mostly from the packet differing from the 50 fC that RESIDUE_STEP assumes
-(57.8 fC at ss_cold and 42.6 fC at ff_hot, with the MIM at the ends of its range). Each packet
+(57.7 fC at ss_cold and 42.5 fC at ff_hot, with the MIM at the ends of its range). Each packet
 counted then carries a part of a packet that the residue does not give back, so D follows a
 sawtooth against the charge.
 
-The figures below come from the CI run of commit 63e75ce, with the clamp, amplifier and packet
+The figures below come from the CI run of commit c67382b, with the clamp, amplifier and packet
 extracted and the packet's MIM counted once in the block decks and in the channel alike. D is in
 packets.
 
 ====================================== ======== ======== ======== =============
 Figure (bench)                         tt       ss_cold  ff_hot   Limit
 ====================================== ======== ======== ======== =============
-endpoint INL of D, 201 currents        0.031    0.039    0.035    1.0, 0.5
+endpoint INL of D, 201 currents        0.028    0.033    0.087    1.0, 0.5
 (model, % FS)                                                     stretch
-worst difference of D from the         0.054    0.088    0.037    1.0
+worst difference of D from the         0.080    0.090    0.107    1.0
 transistors (agreement, % FS)
-q_fired less q_quiet (packet_charge,   0.027    0.064    -0.001
+q_fired less q_quiet (packet_charge,   -0.024   -0.009   -0.052
 fC)
+t_res (integrator_lag, ns)             6.11     5.28     6.69
 ====================================== ======== ======== ======== =============
 
 ======== ================= ================= =================
 Corner   100 nA            500 nA            1 uA
          (model, channel)  (model, channel)  (model, channel)
 ======== ================= ================= =================
-tt       8.023, 8.035      40.117, 40.107    80.201, 80.244
-ss_cold  6.918, 6.937      34.611, 34.634    69.161, 69.232
-ff_hot   9.415, 9.426      46.965, 46.936    93.986, 93.992
+tt       8.030, 8.031      40.100, 40.081    80.265, 80.200
+ss_cold  6.932, 6.931      34.641, 34.599    69.300, 69.228
+ff_hot   9.418, 9.422      46.919, 46.916    94.043, 93.958
 ======== ================= ================= =================
 
 While the channel simulated Magic's raw packet and the packet deck counted its MIM twice as
 well, the channel's D at ff_hot was 0.3 % below the model's at 500 nA and 1 uA, and the CI run
-of commit c96fba3 read 0.357 % FS there (0.028 at tt and 0.015 at ss_cold). With the MIM counted
-once in both, the difference at ff_hot is 0.037 % FS. The packet deck still holds VG with an
-ideal source, where the channel has the amplifier's virtual ground.
+of commit c96fba3 read 0.357 % FS there. With the MIM counted once in both, the CI run of commit
+63e75ce read 0.054, 0.088 and 0.037 % FS, but its packet deck held VG with an ideal source and
+read the packet 0.05 to 0.1 fC high from the current's samples, which hid the lag of RES.
+
+The frames at 500 nA and 1 uA start as the bench steps the current. Within the 1 uA frame at
+ff_hot, the 80 to 90 cycles that follow the step by ten cycles or more agree with the packet
+deck's charge within 0.05 packets (0.06 % FS), and the rest of the 0.085 packets comes with the
+step. In copies of the lag deck at ff_hot, a 100 nA step fitted 275 to 445 ns after it read
+5.1 ns, where the deck's own 250 nA step read 6.6 ns, so RES trails a larger current by more,
+and one lag taken at 250 nA leaves part of the step from 500 nA to 1 uA to the next frame. The worst figure is therefore 0.107 % FS at ff_hot, a little over the
+0.1 % that the packet deck on a real virtual ground was meant to reach.
 
 A planted fault, feedback_plate_size, enters Cfb in the feedback schematic at the packet
 plate's 4.85 um where 9.85 um was meant. The feedback deck then reads 50 fF, each packet moves

@@ -115,3 +115,10 @@ budget) and 21.5 minutes, so the total moves by about 7 % from run to run with t
 machine. A bench's CPU in CI is higher than the same run on a quieter machine, because eight
 runs share the cores and their caches (the transfer bench at tt took 312 CPU-s beside three other
 runs and 360 in CI).
+
+The packet deck on a real virtual ground, with the solver integrating its charge, needs a
+0.25 ns step limit where the ideal-VG deck ran at 20 ps, so it costs 24 to 36 CPU-s a run against
+65. The CI run of commit c67382b, with that deck, the integrator_lag deck in the model's block
+decks, the comparator's rail rows and their fault, took 8104 s of user time (2.25 CPU-hours)
+and 20 minutes on 8 cores. The transfer bench took 323 CPU-s a run there, still over its target
+of 300.

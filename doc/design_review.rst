@@ -67,8 +67,8 @@ Findings
      - At cap low one 50 fF plate falls to 42.8 fF, so 1 uA needs 94 of 100 cycles.
      - degrades margin
      - One plate, at least 42 fC at ff_hot, the channel converts up to about 1.07 uA there.
-     - row packet_least (42.6 fC at ff_hot with the MIM counted once, CI run of commit
-       63e75ce); transfer at 1 uA at ff_hot (94 of 100 cycles in the same run)
+     - row packet_least (42.5 fC at ff_hot with the MIM counted once, CI run of commit
+       c67382b); transfer at 1 uA at ff_hot (94 of 100 cycles in the same run)
    * - R8
      - A whole channel with a 20 ps step cap everywhere took about 200 s per 5 us, and CI
        overran its 30 minutes.
@@ -229,8 +229,10 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        it with 0.85 uA and a real surge, and reads the charge through the solver's own
        integral. The model takes its packets from there, and RES's lag behind the detector
        current from a deck of its own.
-     - row model_agreement at every corner; rows vgcopy_error and packet_history from that
-       deck at every corner and crossing
+     - row model_agreement at every corner (0.080, 0.090 and 0.107 % FS at tt, ss_cold and
+       ff_hot in the CI run of commit c67382b, the gap at ff_hot explained in the Channel
+       blocks reference); rows vgcopy_error and packet_history from that deck at every corner
+       and crossing
    * - R20
      - In the channel at ss_cold and 1 uA, VCOPY ended phase 1 after a fired cycle 1.8 to
        2.1 mV from the held VG (budget 2 mV), and packets after a fired cycle differed by 0.10
@@ -239,7 +241,9 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
      - The copy's load runs at 45 uA (90/1.25 um) with a 141 fF Miller capacitor, so it settles
        from the bottom plate's kick sooner, and its rows are read on the real virtual ground
        with the wiring estimates.
-     - rows vgcopy_error and packet_history at every corner and crossing, vgcopy_margin
+     - rows vgcopy_error and packet_history at every corner and crossing, vgcopy_margin (in the
+       CI run of commit c67382b, 1.24 mV at ss_cold and 0.91 mV over the crossings against
+       2 mV, and 0.052 fC at ff_hot and 0.088 fC at ss_hot_low against 0.1 fC)
    * - R21
      - The VG copy carried no wiring estimates, and no line between cells did except CLKD,
        while undrawn schematics must be simulated with them.
@@ -251,6 +255,19 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        between cells.
      - every channel bench; the packet, vgcopy and integrator_lag decks, which instantiate
        stepic_wires; the netlists under build/netlists
+   * - R22
+     - surge_charge at ss_cold read 0.94 % FS against 1 %, and charge integrals put 27.6 fC of
+       the surge into the clamp's body there, of which the kit's DC body current over the
+       recovery explained only a quarter.
+     - degrades margin
+     - The solver's charge integrals at each terminal put the loss in impact ionisation, three
+       quarters of it inside the 100 ns surge while DET is held at vdet with about 4.2 V across
+       the clamp, where 5 um fingers sat on a peak of the kit's body-current fit. The clamp is
+       two 10/1 um fingers, and the surge deck reads the delivered charge from the solver's
+       own integral.
+     - rows surge_charge and surge_charge_high at every corner (at most 0.38 and 0.43 % FS, at
+       ss_cold, in the CI run of commit c67382b); ``make surge_mismatch`` (five mismatch samples
+       at ss_cold, recorded in the Channel blocks reference)
    * - R23
      - CI took 326 CPU-minutes, about three hours on a 2-core machine, and the transfer bench
        half of it at about 425 time points a clock cycle with the controller cosimulated.
@@ -306,3 +323,13 @@ fixed, and the rest of that review's findings are taken with the circuit repairs
        highest level.
      - row packet_out_window (OUT inside 0.56 to 1.05 V) at every corner and crossing, and in
        the packet's own configuration
+   * - R31
+     - Two surges 3 us apart at 900 nA: counting at tt had not recovered 2.6 us after the
+       second surge, because 900 nA leaves about 0.4 uA of packet rate to count out about
+       1.5 pC, and the datasheet gave recovery at 100 nA only.
+     - missing characterisation
+     - The surge deck takes a second surge and a longer record as parameters, and the post
+       times recovery after the last surge. The datasheet gives recovery time and counted
+       charge against background current, and the count through two surges at 900 nA.
+     - ``make surge_currents`` and ``make surge_twice``, recorded in the datasheet's surge
+       section

@@ -132,8 +132,8 @@ while k < cycles
 end
 
 * OUT over the rest and fire enable sections, inside the integrator window: its low end is where
-* each ramp ends, just ahead of a clock edge. for a few ns after a packet joins VG, OUT dips by
-* up to about 25 mV with VG before the amplifier answers, and that dip is printed apart
+* each ramp ends, just ahead of a clock edge. OUT falls on until the packet joins VG and then
+* dips with VG before the amplifier answers, some tens of mV lower, and that is printed apart
 let window_start = 10.1e-9 + 40e-9 * 3
 let window_end = 10.1e-9 + 40e-9 * 28
 meas tran out_min_v min v(out) from=$&window_start to=$&window_end
