@@ -27,7 +27,19 @@ area of the earlier four 5/1 um fingers, and with it the input noise, and holds 
 vdet under 1.2 V at sf_hot_high, where the threshold's roll-off at 0.9 um did not (see the
 design failures). In the CI run of commit c67382b the surge bench counts the surge charge within
 0.38 % FS at ss_cold, 0.16 at tt and 0.06 at ff_hot at 100 nA (0.43, 0.14 and 0.19 % FS at
-500 nA), against 0.70, 0.46 and 0.25 % FS with the four 5/1 um fingers.
+500 nA), against 0.70, 0.46 and 0.25 % FS with the four 5/1 um fingers. The surge deck reads
+the delivered charge from the solver's own integral of the surge source's current.
+
+``make surge_mismatch`` runs the surge bench at ss_cold with five mismatch samples at both rows'
+currents. On commit cf9f508, whose circuits and benches are those of the CI run of commit
+c67382b, it read:
+
+=============== ======== ======== ======== ======== ======== ======== ==========
+Current         nominal  sample 1 sample 2 sample 3 sample 4 sample 5 Budget
+=============== ======== ======== ======== ======== ======== ======== ==========
+100 nA (% FS)   0.383    0.400    0.431    0.379    0.400    0.326    0.6
+500 nA (% FS)   0.434    0.457    0.486    0.427    0.442    0.356    0.6
+=============== ======== ======== ======== ======== ======== ======== ==========
 
 =============================== ======== ======== ======== ===============
 Figure (clamp bench)            tt       ss_cold  ff_hot   Budget

@@ -171,7 +171,7 @@ gate overdrive, and the clamp then holds VG near VCLAMP less a threshold while t
 is stored on the detector capacitance (about 1.1 pC on the detector and Cfb). Packets then fire
 in nearly every cycle until the stored charge is counted out, and the VG copy recharges the
 packet's top plate to the level that VG had when the plate last left it, so each packet stays
-50 fC while VG is away from its rest level. The surge rows give the highest VG, the time until
+within 0.3 fC of the packet at rest while VG is away from its rest level. The surge rows give the highest VG, the time until
 every 4 us window again reads D within 1 % of full scale, and the error of the counted surge
 charge.
 
@@ -182,24 +182,28 @@ charge.
 
 Recovery takes longer as the background current rises, because the packets count out the
 surge charge with only the rate that the background leaves free. The table comes from
-``make surge_currents`` (one surge, a 16 us record) on commit ba08a1c, extracted clamp,
-amplifier and packet. At 900 nA and tt, recovery outlasts the 12.2 us record of the surge rows.
+``make surge_currents`` (one surge, a 16 us record) on commit cf9f508, whose circuits and
+benches are those of the CI run of commit c67382b, with the clamp, amplifier and packet
+extracted. At 900 nA and tt, recovery outlasts the 12.2 us record of the surge rows.
 
 ========================= ======= ======= ======= ======= =======
 Background current (nA)   100     300     500     700     900
 ========================= ======= ======= ======= ======= =======
 recovery, tt (us)         1.04    1.24    1.56    2.12    3.36
-recovery, ss_cold (us)    0.84    0.96    1.16    1.44    1.96
-charge error, tt (% FS)   0.16    0.16    0.14    0.18    0.08
-charge error, ss_cold     0.29    0.51    0.35    0.53    0.61
+recovery, ss_cold (us)    0.84    0.96    1.16    1.48    1.96
+charge error, tt (% FS)   0.16    0.15    0.14    0.11    0.13
+charge error, ss_cold     0.37    0.51    0.43    0.55    0.65
 (% FS)
 ========================= ======= ======= ======= ======= =======
 
-Two surges 3 us apart at 900 nA (``make surge_twice``, 18 us record, same commit) are counted
-within 0.08 % FS at tt and 1.18 % FS at ss_cold over the whole record, and counting recovers
-3.36 us (tt) and 1.96 us (ss_cold) after the second surge. At ss_cold the clamp's terminal
-charges, integrated in a copy of that run, put about 15 fC of each surge (0.36 % FS) into the
-clamp's body as impact-ionisation current. The rest of the error there is not yet located.
+At ss_cold the charge that the clamp loses grows with the background, because DET stays near
+vdet, with 4 V or more across the clamp, for as long as the recovery lasts. Two surges 3 us
+apart at 900 nA (``make surge_twice``, 18 us record, same commit) are counted within 0.18 % FS
+at tt and 1.26 % FS at ss_cold over the whole record, and counting recovers 3.36 us (tt) and
+1.96 us (ss_cold) after the second surge. At ss_cold the clamp's terminal charges, integrated in
+a copy of that run with the earlier 10/0.9 um fingers, put about 15 fC of each surge (0.36 % FS)
+into the clamp's body as impact-ionisation current. The rest of the error there is not yet
+located.
 
 Layout
 ------

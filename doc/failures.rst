@@ -595,7 +595,7 @@ The extracted clamp is simulated as four separate 5/1 um devices, and that geome
 peak of the kit's body-current fit. At ss_cold, with 4.5 V on the drain, VCLAMP at 1.85 V and
 the current density of 1.25 uA in a 20/1 um clamp, the body takes 2.4 % of the drain current for
 5/1 um fingers against 0.9 to 1.2 % for fingers of 7 um and wider at any length from 1 to 3 um,
-and 0.9 % for the 10/0.9 um fingers now used (DC sweep of one finger). The schematic's single
+and 0.9 % for 10/0.9 um fingers (DC sweep of one finger). The schematic's single
 W = 20 um, nf = 4 device is binned by its total width and gives less than half the body current
 of the extraction at the same bias, so the schematic cannot judge this loss.
 
