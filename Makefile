@@ -71,35 +71,28 @@ crossed: netlists layout
 # surge records outside CI: each log under build/records is the record, and a target fails when
 # a run gives no recovery or charge figure
 RECORDS := build/records
-SURGE_RUN = signoff sim signoff/stepic.toml surge -j 2 --out $(RECORDS)/$@
-SURGE_CHECK = runs=$$(grep -c '^surge .*: ' $(RECORDS)/$@.log); \
-	measured=$$(grep -c '^surge .*recovery_us=[0-9].*charge_error_pct=[0-9]' $(RECORDS)/$@.log); \
-	test $$runs -gt 0 && test $$runs -eq $$measured
-
-.PHONY: surge_mismatch surge_currents surge_twice
+SURGE_RECORDS := surge_mismatch surge_currents surge_twice
+.PHONY: $(SURGE_RECORDS)
 
 # five mismatch samples at ss_cold, at both rows' currents
-surge_mismatch: netlists layout controller
-	@mkdir -p $(RECORDS)
-	-$(SURGE_RUN) --corner ss_cold --samples 5 --at idet=100n,500n >$(RECORDS)/$@.log 2>&1
-	cat $(RECORDS)/$@.log
-	@$(SURGE_CHECK)
+surge_mismatch: SURGE_OPTIONS = --corner ss_cold --samples 5 --at idet=100n,500n
 
 # recovery against background current; at 900 nA recovery outlasts the rows' 12.2 us record
-surge_currents: netlists layout controller
-	@mkdir -p $(RECORDS)
-	-$(SURGE_RUN) --corner tt,ss_cold --at idet=100n,300n,500n,700n,900n --at stop_time=16u \
-	  >$(RECORDS)/$@.log 2>&1
-	cat $(RECORDS)/$@.log
-	@$(SURGE_CHECK)
+surge_currents: SURGE_OPTIONS = --corner tt,ss_cold --at idet=100n,300n,500n,700n,900n \
+  --at stop_time=16u
 
 # two surges 3 us apart at 900 nA, counted over the whole record and timed after the second
-surge_twice: netlists layout controller
+surge_twice: SURGE_OPTIONS = --corner tt,ss_cold --at idet=900n --at second_surge=8.031u \
+  --at stop_time=18u
+
+$(SURGE_RECORDS): netlists layout controller
 	@mkdir -p $(RECORDS)
-	-$(SURGE_RUN) --corner tt,ss_cold --at idet=900n --at second_surge=8.031u --at stop_time=18u \
+	-signoff sim signoff/stepic.toml surge -j 2 --out $(RECORDS)/$@ $(SURGE_OPTIONS) \
 	  >$(RECORDS)/$@.log 2>&1
 	cat $(RECORDS)/$@.log
-	@$(SURGE_CHECK)
+	@runs=$$(grep -c '^surge .*: ' $(RECORDS)/$@.log); \
+	measured=$$(grep -c '^surge .*recovery_us=[0-9].*charge_error_pct=[0-9]' $(RECORDS)/$@.log); \
+	test $$runs -gt 0 && test $$runs -eq $$measured
 
 # frame controller: compiled for the transfer bench's cosimulation, the Icarus benches, and the
 # OpenROAD flow with its own timing

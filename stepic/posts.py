@@ -49,8 +49,8 @@ SURGE_CHARGE_FARAD = 1e-12
 def delivered_between(time, steady, surge_charge, start, stop):
     """Charge into DET: the detector's steady current, and the surge's charge as the solver
     integrated it."""
-    surge = SURGE_CHARGE_FARAD * (np.interp(stop, time, surge_charge) - np.interp(start, time, surge_charge))
-    return float(steady * (stop - start) + surge)
+    surge = np.interp(stop, time, surge_charge) - np.interp(start, time, surge_charge)
+    return float(steady * (stop - start) + SURGE_CHARGE_FARAD * surge)
 
 
 def channel_record(waves, vdd):

@@ -1,32 +1,14 @@
 * stepic integrator: how far RES lags a step of detector current, for the channel model
 
-* integrator, comparator and follower as in the channel, with no packets
-xclamp det vg vclamp 0 stepic_clamp
-xota vg vcm out ibias vdd 0 stepic_ota
-xfeedback vg out rst 0 stepic_feedback
-xcomparator out vth clk dec vdd 0 stepic_comparator
-xbuffer out res ibuf vdd 0 stepic_buffer
-cres res 0 1p
-cdetector det 0 200f
+* integrator, comparator and follower as in the channel, with no packets, and the clock running
+* so that the comparator loads OUT as in the channel
+.include $ROOT/benches/blocks/integrator.spice
 
 .include $ROOT/spice/stepic_channel.spice
 xwires det vg out dec clk 0 0 rst 0 0 0 0 0 0 0 0 res ibuf ibias vclamp vcm vth 0 0 0 stepic_wires
 
-* pins, with the clock running so that the comparator loads OUT as in the channel
-vsup sup 0 {vdd}
-rsup sup vdd 1
-vcm_src vcm_in 0 0.55
-rcm vcm_in vcm 100
 vth_src vth_in 0 0.8
 rth vth_in vth 100
-vclamp_src clamp_in 0 1.85
-rclamp clamp_in vclamp 1k
-ibias 0 ibias 10u
-rbias 0 ibias 10meg
-ibuf 0 ibuf 10u
-rbuf 0 ibuf 10meg
-vclk ck 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
-rclk ck clk 50
 vrst rst_in 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
 rrst rst_in rst 1k
 

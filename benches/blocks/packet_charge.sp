@@ -2,12 +2,7 @@
 .param refp=1.0
 
 * integrator around vg, as in the channel, with the comparator choosing the packets
-xclamp det vg vclamp 0 stepic_clamp
-xota vg vcm out ibias vdd 0 stepic_ota
-xfeedback vg out rst 0 stepic_feedback
-xcomparator out vth clk dec vdd 0 stepic_comparator
-xbuffer out res ibuf vdd 0 stepic_buffer
-cres res 0 1p
+.include $ROOT/benches/blocks/integrator.spice
 
 * packet and vg copy behind an ammeter, so that the charge that they take from vg is counted.
 * the solver integrates it on a capacitor of its own: meas integ of the current's samples was
@@ -26,23 +21,11 @@ cfire fire 0 10f
 xwires det vg out dec clk fire_en fire rst ph1 ph1b ph2 ph2b ph1l ph1lb ph2l vcopy res ibuf ibias
 + vclamp vcm vth vrefp vrefn 0 stepic_wires
 
-* pins
-vsup sup 0 {vdd}
-rsup sup vdd 1
-vcm_src vcm_in 0 0.55
-rcm vcm_in vcm 100
+* references
 vrp rp 0 {refp}
 rrp rp vrefp 100
 vrn rn 0 0
 rrn rn vrefn 100
-vclamp_src clamp_in 0 1.85
-rclamp clamp_in vclamp 1k
-ibias 0 ibias 10u
-rbias 0 ibias 10meg
-ibuf 0 ibuf 10u
-rbuf 0 ibuf 10meg
-vclk ck 0 pulse(0 {vdd} 10n 200p 200p 19.8n 40n)
-rclk ck clk 50
 
 * clock edge k at 10 ns + 40 ns k. reset and fire enable low through cycle 0. cycles 23 to 25:
 * fire enable low, the threshold above OUT so that DEC is high, and no detector current, so that
@@ -61,7 +44,6 @@ rth vth_in vth 100
 idetector 0 det pwl(0 0 50n 0 50.2n {irest} 930n {irest} 930.2n 0 1050n 0 1050.2n {irest})
 vsurge_gate surge_gate 0 pwl(0 0 1135n 0 1136n 1 1235n 1 1236n 0)
 bsurge 0 det i = 100u * v(surge_gate) * max(0, min(1, ({vdet} - v(det)) / 0.1))
-cdetector det 0 200f
 
 .save v(charge) v(fire) v(vcopy) v(vg) v(xvgcopy.vgf) v(out) v(ph1) v(vdd)
 
