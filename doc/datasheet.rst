@@ -93,9 +93,11 @@ Frame timing
 
 The comparator evaluates on the rising edge of CLK and its latch holds DEC for the cycle. An
 internal delay line makes CLKD about 3.0 ns later (4.2 ns at ss_cold), and on the rising edge of
-CLKD the FIRE latch takes DEC and FIRE_EN together. FIRE is therefore high only when a packet
-really moves, and it is stable from about 3 ns after a rising edge of CLK until the next one.
-The controller samples it on the falling edge.
+CLKD the FIRE latch takes DEC and FIRE_EN together. The latch is open while CLKD is low, so
+until then FIRE follows DEC and FIRE_EN. FIRE is high only in cycles in which a packet moves, and
+stable from about 3 ns after a rising edge of CLK until the next one, except in the half cycle
+after FIRE_EN rises, when it can rise before the first packet. The controller samples it on the
+falling edge, so that early rise is not counted.
 
 ============ ============================ ============================================
 Phase        When                         Packet switches

@@ -29,8 +29,10 @@ Frames
 
 A frame is 100 cycles, and frame boundaries are rising edges of clk, exactly 100 cycles apart
 from the start of the first frame on. FIRE is stable from about 3 ns after a rising edge until
-the next one, so it is sampled on the falling edge. A frame counts the FIRE samples of its own
-100 cycles, at most 100, which fit in the 7 bits of count.
+the next one, except that it can rise just after the falling edge at which fire_en rises, ahead
+of the first packet. It is sampled on the falling edge, so the first sample that sees it high is
+in the first frame's first cycle, in which the packet moves. A frame counts the FIRE samples of
+its own 100 cycles, at most 100, which fit in the 7 bits of count.
 
 At each boundary count is loaded with the total of the frame that has just ended, and frame is
 high for the first cycle of the new frame. count then holds until the next boundary. The start
